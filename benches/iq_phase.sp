@@ -1,0 +1,14 @@
+Gamil I/Q phase error at the buffer outputs, locked at code 32
+.include $ROOT/circuits/gamil.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/trim_code.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save ip in qp qn
+tran 10p 450n 0 50p
+wrdata iq_phase.txt v(ip) v(in) v(qp) v(qn)
+.endc
+.end

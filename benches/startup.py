@@ -1,0 +1,75 @@
+import os
+import sys
+
+import measure
+
+EN_TIME = 20e-9
+RAMP_END = 1e-6
+
+# 3 mV on vbn is about 5% of a unit tail's current at a 120 mV overdrive.
+VBN_BAND = 3e-3
+
+# A bias that has not come up by the end of a run is given the whole run after origin, which is a
+# lower bound of its settling time and fails the row.
+VBN_MINIMUM = 0.3
+
+# The core has started when the differential output first reaches half its final swing.
+START_SHARE = 0.5
+
+
+def load(name):
+    return measure.read_table(os.path.join(os.environ["SIGNOFF_DIR"], name),
+                              ["time", "v(xlo.vbn)", "v(xlo.oip)", "v(xlo.oin)"])
+
+
+def bias_settle(table, origin):
+    time = table["time"]
+    vbn = table["v(xlo.vbn)"]
+    final = vbn[-1]
+    if final < VBN_MINIMUM:
+        print(f"startup: vbn ends at {final:.3f} V, not started", file=sys.stderr)
+        return time[-1] - origin
+    settled = None
+    for moment, value in zip(time, vbn):
+        if moment < origin:
+            continue
+        if abs(value - final) > VBN_BAND:
+            settled = None
+        elif settled is None:
+            settled = moment
+    if settled is None:
+        return time[-1] - origin
+    return settled - origin
+
+
+def core_start(table, origin):
+    time = table["time"]
+    difference = [p - n for p, n in zip(table["v(xlo.oip)"], table["v(xlo.oin)"])]
+    tail = [value for moment, value in zip(time, difference) if moment > time[-1] - 50e-9]
+    swing = max(tail)
+    if swing < 0.05:
+        raise measure.MeasureError(f"core not oscillating ({swing:.3f} V)")
+    edges = measure.crossings(time, difference, START_SHARE * swing, "rise", origin)
+    if not edges:
+        raise measure.MeasureError("core output never reached half swing")
+    return edges[0] - origin
+
+
+def main():
+    edge = load("startup_en.txt")
+    tight = load("startup_tight.txt")
+    ramp = load("startup_ramp.txt")
+
+    settle = measure.worst([bias_settle(edge, EN_TIME), bias_settle(ramp, RAMP_END)], "max")
+    start = core_start(edge, EN_TIME)
+    shift = abs(core_start(tight, EN_TIME) - start)
+    measure.emit("settle_ns", settle * 1e9)
+    measure.emit("start_shift_ns", shift * 1e9)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError, ValueError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,40 @@
+* Gamil LO macro: analog blocks and their wiring
+
+.subckt gamil_lo VDDA VSSA EN TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 REF IP IN QP QN osc_clk ref_clk
+
+* BIAS
+xbias VDDA VSSA EN vbn vinj vcml bgood gamil_bias
+
+* CORE
+xcore VDDA VSSA EN vbn vinj bgood REF TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 oip oin oqp oqn gamil_core
+
+* BUFFERS
+xbufi VDDA VSSA vbn vcml oip oin IP IN osc_clk gamil_buf
+xbufq VDDA VSSA vbn vcml oqp oqn QP QN clk_dummy gamil_buf
+
+* REFERENCE SLICER
+xslicer VDDA VSSA vbn REF ref_clk gamil_refslicer
+
+* WIRE ESTIMATES
+* About 0.2 fF per um of minimum metal 2 to 3 plus its fringe, rounded up.
+cwire_oip oip VSSA 6f
+cwire_oin oin VSSA 6f
+cwire_oqp oqp VSSA 6f
+cwire_oqn oqn VSSA 6f
+cwire_ref REF VSSA 15f
+cwire_vbn vbn VSSA 40f
+cwire_vinj vinj VSSA 8f
+cwire_vcml vcml VSSA 15f
+cwire_bgood bgood VSSA 8f
+cwire_osc osc_clk VSSA 10f
+cwire_ref_clk ref_clk VSSA 10f
+
+* LOGIC PIN ESTIMATES
+* The logic is co-simulated behind ideal bridges, so its clock pins are estimated here (two flop
+* clock inputs each). The Q copy's third inverter gets the same load, which keeps I and Q matched.
+cpin_osc osc_clk VSSA 4f
+cpin_ref_clk ref_clk VSSA 4f
+cwire_dummy clk_dummy VSSA 10f
+cpin_dummy clk_dummy VSSA 4f
+
+.ends gamil_lo

@@ -1,0 +1,217 @@
+// Frequency counter and lock detector for the Gamil LO, clocked by the oscillator and the reference.
+`timescale 1ns / 1ps
+
+module gamil_selftest #(
+    parameter int WINDOW_CYCLES = 512,   // prescaled reference cycles per window
+    parameter int START_DELAY = 32,      // prescaled reference cycles before the first window
+    parameter int READ_DELAY = 16,       // prescaled reference cycles from window end to count read
+    parameter int WATCHDOG_CYCLES = 600  // prescaled oscillator cycles without a window end
+) (
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       test,
+    input  logic       osc_clk,
+    input  logic       ref_clk,
+    output logic       lock,
+    output logic       done,
+    output logic [9:0] count
+);
+
+  localparam int COUNT_MAX = 1023;
+
+  // RESETS
+  // EN low acts as a reset of both domains, asserted at once and released on each domain's clock.
+  logic run_n;
+  assign run_n = rst_n & en;
+
+  logic [1:0] ref_reset_sync;
+  logic ref_reset_n;
+  always_ff @(posedge ref_clk or negedge run_n)
+    if (!run_n) ref_reset_sync <= 2'b00;
+    else ref_reset_sync <= {ref_reset_sync[0], 1'b1};
+  assign ref_reset_n = ref_reset_sync[1];
+
+  logic [1:0] osc_reset_sync;
+  logic osc_reset_n;
+  always_ff @(posedge osc_clk or negedge run_n)
+    if (!run_n) osc_reset_sync <= 2'b00;
+    else osc_reset_sync <= {osc_reset_sync[0], 1'b1};
+  assign osc_reset_n = osc_reset_sync[1];
+
+  // PRESCALERS
+  logic [1:0] ref_prescale;
+  always_ff @(posedge ref_clk or negedge ref_reset_n)
+    if (!ref_reset_n) ref_prescale <= '0;
+    else ref_prescale <= ref_prescale + 2'd1;
+
+  logic osc_prescale;
+  always_ff @(posedge osc_clk or negedge osc_reset_n)
+    if (!osc_reset_n) osc_prescale <= 1'b0;
+    else osc_prescale <= ~osc_prescale;
+
+  logic ref_div;  // 100 MHz from 400 MHz
+  logic osc_div;  // 100 MHz from 200 MHz
+  assign ref_div = ref_prescale[1];
+  assign osc_div = osc_prescale;
+
+  // GATE EDGE CHOICE
+  // When locked, every gate transition lands at one phase of osc_div. If that phase is near the
+  // sampling edge, jitter alone makes the count 511 or 513. osc_div is therefore sampled a quarter of
+  // its period after the transition: high means the transition lies within a quarter period of a
+  // rising edge, so the gate is captured on the falling edge, and the other way round.
+  logic osc_sample;
+  logic [1:0] osc_sample_sync;
+  logic osc_after_gate;
+  always_ff @(posedge ref_clk or negedge ref_reset_n)
+    if (!ref_reset_n) begin
+      osc_sample <= 1'b0;
+      osc_sample_sync <= '0;
+      osc_after_gate <= 1'b0;
+    end else begin
+      osc_sample <= osc_div;
+      osc_sample_sync <= {osc_sample_sync[0], osc_sample};
+      // Three reference cycles after ref_div rose, the second stage holds the sample taken one
+      // reference cycle after it.
+      if (ref_prescale == 2'd0) osc_after_gate <= osc_sample_sync[0];
+    end
+
+  // REFERENCE DOMAIN
+  logic [1:0] ref_reset_div_sync;
+  logic window_reset_n;
+  always_ff @(posedge ref_div or negedge ref_reset_n)
+    if (!ref_reset_n) ref_reset_div_sync <= 2'b00;
+    else ref_reset_div_sync <= {ref_reset_div_sync[0], 1'b1};
+  assign window_reset_n = ref_reset_div_sync[1];
+
+  logic [2:0] test_sync;
+  always_ff @(posedge ref_div or negedge window_reset_n)
+    if (!window_reset_n) test_sync <= '0;
+    else test_sync <= {test_sync[1:0], test};
+
+  logic test_mode, test_edge;
+  assign test_mode = test_sync[1];
+  assign test_edge = test_sync[2] ^ test_sync[1];
+
+  typedef enum logic [1:0] {
+    WAIT,
+    GATE,
+    READ
+  } window_state_t;
+
+  window_state_t state;
+  logic [9:0] timer;
+  logic gate;
+  logic expect_tag;
+  logic [2:0] tag_sync;
+  logic [9:0] osc_count;
+  logic osc_tag;
+  logic count_fresh;
+  logic sample_on_fall;  // held through each window, changed only between windows
+
+  assign count_fresh = tag_sync[2] == expect_tag;
+
+  always_ff @(posedge ref_div or negedge window_reset_n)
+    if (!window_reset_n) begin
+      state <= WAIT;
+      timer <= '0;
+      gate <= 1'b0;
+      expect_tag <= 1'b0;
+      count <= '0;
+      done <= 1'b0;
+      sample_on_fall <= 1'b0;
+    end else begin
+      done <= 1'b0;
+      if ((state == WAIT && timer == 10'(START_DELAY / 2)) || (state == READ && timer == 10'(READ_DELAY / 2)))
+        sample_on_fall <= osc_after_gate;
+      if (test_edge) begin
+        state <= WAIT;
+        timer <= '0;
+        gate <= 1'b0;
+      end else begin
+        timer <= timer + 10'd1;
+        case (state)
+          WAIT:
+          if (timer == 10'(START_DELAY - 1)) begin
+            state <= GATE;
+            timer <= '0;
+            gate <= 1'b1;
+            expect_tag <= ~expect_tag;
+          end
+          GATE:
+          if (timer == 10'(WINDOW_CYCLES - 1)) begin
+            state <= READ;
+            timer <= '0;
+            gate <= 1'b0;
+          end
+          READ:
+          if (timer == 10'(READ_DELAY - 1)) begin
+            // The oscillator count is static here, so it is read across domains as a quasi-static bus.
+            state <= GATE;
+            timer <= '0;
+            gate <= 1'b1;
+            expect_tag <= ~expect_tag;
+            count <= count_fresh ? osc_count : '0;
+            done <= test_mode;
+          end
+          default: state <= WAIT;
+        endcase
+      end
+    end
+
+  logic lock_flag;
+  always_ff @(posedge ref_div or negedge window_reset_n)
+    if (!window_reset_n) lock_flag <= 1'b0;
+    else if (test_edge || test_mode) lock_flag <= 1'b0;
+    else if (state == READ && timer == 10'(READ_DELAY - 1))
+      lock_flag <= count_fresh && osc_count == 10'(WINDOW_CYCLES);
+
+  always_ff @(posedge ref_div or negedge window_reset_n)
+    if (!window_reset_n) tag_sync <= '0;
+    else tag_sync <= {tag_sync[1:0], osc_tag};
+
+  // OSCILLATOR DOMAIN
+  logic [1:0] osc_reset_div_sync;
+  logic count_reset_n;
+  always_ff @(posedge osc_div or negedge osc_reset_n)
+    if (!osc_reset_n) osc_reset_div_sync <= 2'b00;
+    else osc_reset_div_sync <= {osc_reset_div_sync[0], 1'b1};
+  assign count_reset_n = osc_reset_div_sync[1];
+
+  logic gate_on_rise, gate_on_fall;
+  logic [2:0] gate_sync;
+  logic [9:0] watchdog;
+  logic watchdog_expired;
+
+  always_ff @(posedge osc_div or negedge count_reset_n)
+    if (!count_reset_n) gate_on_rise <= 1'b0;
+    else gate_on_rise <= gate;
+
+  always_ff @(negedge osc_div or negedge count_reset_n)
+    if (!count_reset_n) gate_on_fall <= 1'b0;
+    else gate_on_fall <= gate;
+
+  always_ff @(posedge osc_div or negedge count_reset_n)
+    if (!count_reset_n) gate_sync <= '0;
+    else gate_sync <= {gate_sync[1:0], sample_on_fall ? gate_on_fall : gate_on_rise};
+
+  always_ff @(posedge osc_div or negedge count_reset_n)
+    if (!count_reset_n) begin
+      osc_count <= '0;
+      osc_tag <= 1'b0;
+    end else if (gate_sync[1] && !gate_sync[2]) begin
+      osc_count <= 10'd1;
+      osc_tag <= ~osc_tag;
+    end else if (gate_sync[1] && osc_count != 10'(COUNT_MAX)) begin
+      osc_count <= osc_count + 10'd1;
+    end
+
+  always_ff @(posedge osc_div or negedge count_reset_n)
+    if (!count_reset_n) watchdog <= '0;
+    else if (!gate_sync[1] && gate_sync[2]) watchdog <= '0;
+    else if (!watchdog_expired) watchdog <= watchdog + 10'd1;
+
+  assign watchdog_expired = watchdog == 10'(WATCHDOG_CYCLES);
+
+  assign lock = lock_flag & ~watchdog_expired;
+
+endmodule
