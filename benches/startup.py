@@ -60,10 +60,15 @@ def main():
     tight = load("startup_tight.txt")
     ramp = load("startup_ramp.txt")
 
-    settle = measure.worst([bias_settle(edge, EN_TIME), bias_settle(ramp, RAMP_END)], "max")
+    after_enable = bias_settle(edge, EN_TIME)
+    after_ramp = bias_settle(ramp, RAMP_END)
+    measure.emit("enable_settle_ns", after_enable * 1e9)
+    measure.emit("ramp_settle_ns", after_ramp * 1e9)
+    measure.emit("settle_ns", measure.worst([after_enable, after_ramp], "max") * 1e9)
+
     start = core_start(edge, EN_TIME)
     shift = abs(core_start(tight, EN_TIME) - start)
-    measure.emit("settle_ns", settle * 1e9)
+    measure.emit("core_start_ns", start * 1e9)
     measure.emit("start_shift_ns", shift * 1e9)
 
 

@@ -2,20 +2,53 @@ import os
 import sys
 
 import measure
+import session
 
-VDD = float(os.environ.get("SIGNOFF_VDD", "nan"))
 REFERENCE = 400e6
+STOP = 5.9e-6
 WINDOW = 1e-6
 
 
+def logic_lines():
+    vvp = os.path.join(session.ROOT, "build", "rtl", "gamil_selftest")
+    if not os.path.exists(vvp):
+        raise measure.MeasureError(f"{vvp} is missing; run make build")
+    return [
+        "* SELF-TEST LOGIC",
+        "* Icarus runs the RTL behind bridges. Both bridge thresholds sit at mid-supply, because a gap",
+        "* between them passes unknown states that the co-simulation counts as extra clock edges.",
+        f'.model selftest d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+        ".model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
+        "vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 10n 0 10.1n {vdd})",
+        "rrst rst_src rst_n 100",
+        "ainputs [rst_n en test osc_clk ref_clk] [d_rst_n d_en d_test d_osc d_ref] to_logic",
+        "alogic [d_rst_n d_en d_test d_osc d_ref] [d_lock d_done d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_c8 d_c9]"
+        " selftest",
+        "aoutputs [d_lock d_done] [lock done] from_logic",
+        "clock lock 0 10f",
+        "cdone done 0 10f",
+    ]
+
+
 def main():
-    table = measure.read_table(os.path.join(os.environ["SIGNOFF_DIR"], "system.txt"),
-                               ["time", "v(ip)", "v(lock)"])
-    time = table["time"]
-    edges = measure.crossings(time, table["v(ip)"], VDD / 2.0, "rise", time[-1] - WINDOW)
+    code, free = session.nearest_code()
+    print(f"code {code}: {free / 1e6:.3f} MHz free running")
+
+    # The deck's own lines go ahead of the trim sources, which take the code chosen above.
+    control = ["save ip lock", f"tran 10p {STOP:g} 0 50p", "wrdata system.txt v(ip) v(lock)"]
+    text = session.deck("Gamil whole macro with the self-test logic, locking to 400 MHz at -30 dBm",
+                        {"code": code, "fref": f"{REFERENCE:g}"}, control)
+    text = text.replace(".control", "\n".join(logic_lines()) + "\n.control", 1)
+    session.run("system", text)
+
+    table = session.waveform("system.txt", ["ip", "lock"])
+    vdd = session.vdd()
+    edges = measure.crossings(table["time"], table["v(ip)"], vdd / 2.0, "rise", table["time"][-1] - WINDOW)
     error = measure.ppm_error(measure.frequency(edges), REFERENCE / 2.0)
-    lock_level = table["v(lock)"][-1]
-    measure.emit("locked", 1 if lock_level > VDD / 2.0 else 0)
+    measure.emit("code", code)
+    measure.emit("free_mhz", free / 1e6)
+    measure.emit("locked", 1 if table["v(lock)"][-1] > vdd / 2.0 else 0)
     measure.emit("freq_error_ppm", abs(error))
 
 

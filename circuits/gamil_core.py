@@ -11,7 +11,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 # SIZES
 RL_LENGTH = 3.3
 RL_OHM = "1.04k"
-PLATE = 20.25
+PLATE = 20.6
 ML_WIDTH = 60
 MX_WIDTH = 40
 RB_LENGTH = 7.46

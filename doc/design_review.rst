@@ -83,9 +83,11 @@ not run yet, the last column says so.
        makes the gate 1023, 1024 or 1025 oscillator cycles long, so the count reads 511 or 513 and LOCK
        drops although the ratio is exactly 2:1. Noiseless transients with ideal clocks never show it.
      - Serious
-     - Planned: pick the oscillator clock edge that is farther from the gate transition before each
-       window and sample both gate edges with it.
-     - Still open, listed in the pending list. No jittered-clock test exists yet.
+     - Between windows the logic samples osc_div a quarter period after a gate transition, and the
+       next window's gate is captured on the osc_div edge that lies at least a quarter period away.
+     - ``tests/rtl/window_phase_tb.sv`` in ``make check``: locked clocks with 15 ps of edge jitter at 32
+       relative phases and 8 enable instants must count exactly 512 in every window. Capturing on one
+       fixed edge fails 1 or 13 of the 256 runs.
    * - 11
      - At the 31 to 32 transition of a binary DAC, 32 units turn on and 31 off. With a 2% unit sigma the
        step's sigma is about 0.10% of f(32), so about one part in seven exceeds 1%, while the trim bench
