@@ -1,9 +1,9 @@
 CONFIG := signoff/gamil.toml
 CORNER ?= tt_25C_1v80
 PYTHON ?= /usr/bin/python3
-BENCHES := startup powerdown supply buffer iq_phase system trim lock_range weak_lock lock_time
+BENCHES := startup powerdown supply buffer iq_phase system trim trim_major lock_range weak_lock lock_time
 
-.PHONY: all build check lock signoff $(BENCHES) clean
+.PHONY: all build check lock signoff plots $(BENCHES) clean
 
 all: build
 
@@ -28,3 +28,7 @@ $(BENCHES): build
 
 clean:
 	rm -rf build
+
+# Datasheet plots from a signoff run folder: make plots RUN=work/full. The PNG files are committed beside their generator.
+plots:
+	$(PYTHON) doc/plots.py $(RUN)

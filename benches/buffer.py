@@ -1,5 +1,4 @@
 import os
-import sys
 
 import measure
 
@@ -37,8 +36,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, ValueError) as error:
-        print(f"buffer: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run(main, "buffer")

@@ -1,5 +1,4 @@
 import os
-import sys
 
 import measure
 
@@ -19,14 +18,10 @@ def main():
     period = 1.0 / measure.frequency(ip)
 
     # Both polarities, so that duty-cycle error in one inverter does not hide in the other
-    positive = measure.wrap(measure.lag_degrees(ip, qp, period) - 90.0)
-    negative = measure.wrap(measure.lag_degrees(in_edges, qn, period) - 90.0)
-    measure.emit("error_deg", (positive + negative) / 2.0)
+    signed = measure.quadrature_error(ip, qp, in_edges, qn, period)
+    measure.emit("signed_error_deg", signed)
+    measure.emit("error_deg", abs(signed))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, ValueError) as error:
-        print(f"iq_phase: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run(main, "iq_phase")

@@ -1,5 +1,4 @@
 import argparse
-import sys
 
 import measure
 import session
@@ -73,8 +72,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, ValueError) as error:
-        print(f"lock_range: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run(main, "lock_range")

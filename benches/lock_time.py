@@ -1,4 +1,4 @@
-import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import measure
 import session
@@ -54,11 +54,12 @@ def slowest(code, reference, tag):
 def main():
     code, free = session.nearest_code()
     print(f"code {code}: {free / 1e6:.3f} MHz free running")
-    results = []
-    for sign, name in ((+1, "above"), (-1, "below")):
-        # The free-running frequency sits 2% above or below the locked one.
-        reference = 2.0 * free / (1.0 + sign * OFFSET)
-        results.append(slowest(code, reference, name))
+    # The two offsets run as two single-threaded ngspice sessions side by side, which halves
+    # the bench's wall time, the longest of the sign-off run.
+    references = {name: 2.0 * free / (1.0 + sign * OFFSET) for sign, name in ((+1, "above"), (-1, "below"))}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(slowest, code, references[name], name) for name in ("above", "below")]
+        results = [future.result() for future in futures]
     measure.emit("code", code)
     measure.emit("free_mhz", free / 1e6)
     measure.emit("above_ns", results[0] * 1e9)
@@ -67,8 +68,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, ValueError) as error:
-        print(f"lock_time: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run(main, "lock_time")

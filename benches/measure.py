@@ -1,6 +1,5 @@
-"""Waveform measurements shared by the Gamil benches."""
-
 import math
+import sys
 
 
 class MeasureError(Exception):
@@ -69,6 +68,8 @@ def frequency(edges, periods=None):
     """Mean frequency over the last given number of periods of a list of edge times."""
     if periods is None:
         periods = len(edges) - 1
+    if len(edges) < 2:
+        raise MeasureError(f"need at least 2 edges, have {len(edges)}")
     if periods < 1 or len(edges) < periods + 1:
         raise MeasureError(f"need {periods + 1} edges, have {len(edges)}")
     span = edges[-1] - edges[-1 - periods]
@@ -93,6 +94,13 @@ def lag_degrees(lead_edges, lag_edges, period):
     if not lags:
         raise MeasureError("no edge pairs")
     return circular_mean(lags)
+
+
+def quadrature_error(lead_p, lag_p, lead_n, lag_n, period):
+    """Signed error of the Q lag from 90 degrees, averaged over the two output polarities."""
+    positive = wrap(lag_degrees(lead_p, lag_p, period) - 90.0)
+    negative = wrap(lag_degrees(lead_n, lag_n, period) - 90.0)
+    return (positive + negative) / 2.0
 
 
 def circular_mean(angles):
@@ -151,6 +159,29 @@ def ppm_error(measured, target):
     return (measured - target) / target * 1e6
 
 
+# SETTLING
+
+def band_settle(time, value, origin, share):
+    """First moment after origin from which value stays within share of its final value."""
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasureError("waveform too short or ragged")
+    if share <= 0:
+        raise MeasureError("band must be positive")
+    final = value[-1]
+    band = share * abs(final)
+    settled = None
+    for moment, sample in zip(time, value):
+        if moment < origin:
+            continue
+        if abs(sample - final) > band:
+            settled = None
+        elif settled is None:
+            settled = moment
+    if settled is None:
+        raise MeasureError("no sample after the origin")
+    return settled
+
+
 # FIGURES
 
 def worst(values, pick):
@@ -182,3 +213,12 @@ def trim_figures(frequencies):
 
 def emit(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def run(main, bench):
+    """Runs a bench's post-processing. Any measurement fault ends it with exit status 1."""
+    try:
+        main()
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        sys.exit(1)

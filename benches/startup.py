@@ -6,40 +6,30 @@ import measure
 EN_TIME = 20e-9
 RAMP_END = 1e-6
 
-# 3 mV on vbn is about 5% of a unit tail's current at a 120 mV overdrive.
-VBN_BAND = 3e-3
+BAND = 0.05
 
-# A bias that has not come up by the end of a run is given the whole run after origin, which is a
-# lower bound of its settling time and fails the row.
-VBN_MINIMUM = 0.3
+# A unit that carries under 2 uA at the end of a run has not started. It is given the whole run
+# after origin, which is a lower bound of its settling time and fails the row.
+UNIT_MINIMUM = 2e-6
 
 # The core has started when the differential output first reaches half its final swing.
 START_SHARE = 0.5
 
 
 def load(name):
-    return measure.read_table(os.path.join(os.environ["SIGNOFF_DIR"], name),
-                              ["time", "v(xlo.vbn)", "v(xlo.oip)", "v(xlo.oin)"])
+    table = measure.read_table(os.path.join(os.environ["SIGNOFF_DIR"], name),
+                               ["time", "i(vprobe)", "v(xlo.oip)", "v(xlo.oin)"])
+    table["unit"] = [-current for current in table["i(vprobe)"]]
+    return table
 
 
 def bias_settle(table, origin):
     time = table["time"]
-    vbn = table["v(xlo.vbn)"]
-    final = vbn[-1]
-    if final < VBN_MINIMUM:
-        print(f"startup: vbn ends at {final:.3f} V, not started", file=sys.stderr)
+    unit = table["unit"]
+    if unit[-1] < UNIT_MINIMUM:
+        print(f"startup: the vbn unit ends at {unit[-1] * 1e6:.2f} uA, not started", file=sys.stderr)
         return time[-1] - origin
-    settled = None
-    for moment, value in zip(time, vbn):
-        if moment < origin:
-            continue
-        if abs(value - final) > VBN_BAND:
-            settled = None
-        elif settled is None:
-            settled = moment
-    if settled is None:
-        return time[-1] - origin
-    return settled - origin
+    return measure.band_settle(time, unit, origin, BAND) - origin
 
 
 def core_start(table, origin):
@@ -73,8 +63,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, ValueError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run(main, "startup")

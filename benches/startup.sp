@@ -3,20 +3,25 @@ Gamil start-up: EN edge, tighter reltol, and supply ramp with EN high
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/trim_code.spice
 
+* PROBE
+* One vbn unit outside the macro carries the unit tail current, whose settling the row judges.
+vprobe probe_drain 0 {vdd}
+xprobe probe_drain xlo.vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xlo.vbn xlo.oip xlo.oin
+save i(vprobe) xlo.oip xlo.oin
 
 * EN edge at 20 ns
 tran 10p 300n 0 50p
-wrdata startup_en.txt v(xlo.vbn) v(xlo.oip) v(xlo.oin)
+wrdata startup_en.txt i(vprobe) v(xlo.oip) v(xlo.oin)
 
 * Same run at a tenfold tighter reltol; the core must start at the same instant.
 option reltol=1e-4
 tran 10p 300n 0 50p
-wrdata startup_tight.txt v(xlo.vbn) v(xlo.oip) v(xlo.oin)
+wrdata startup_tight.txt i(vprobe) v(xlo.oip) v(xlo.oin)
 option reltol=1e-3
 
 * 1 us supply ramp with EN following the supply
@@ -24,6 +29,6 @@ alterparam t_ramp=1u
 alterparam en_follows_supply=1
 reset
 tran 10p 1.4u 0 50p
-wrdata startup_ramp.txt v(xlo.vbn) v(xlo.oip) v(xlo.oin)
+wrdata startup_ramp.txt i(vprobe) v(xlo.oip) v(xlo.oin)
 .endc
 .end

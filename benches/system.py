@@ -1,5 +1,4 @@
 import os
-import sys
 
 import measure
 import session
@@ -44,17 +43,15 @@ def main():
 
     table = session.waveform("system.txt", ["ip", "lock"])
     vdd = session.vdd()
-    edges = measure.crossings(table["time"], table["v(ip)"], vdd / 2.0, "rise", table["time"][-1] - WINDOW)
-    error = measure.ppm_error(measure.frequency(edges), REFERENCE / 2.0)
     measure.emit("code", code)
     measure.emit("free_mhz", free / 1e6)
     measure.emit("locked", 1 if table["v(lock)"][-1] > vdd / 2.0 else 0)
-    measure.emit("freq_error_ppm", abs(error))
+
+    edges = measure.crossings(table["time"], table["v(ip)"], vdd / 2.0, "rise", table["time"][-1] - WINDOW)
+    if len(edges) < 2:
+        raise measure.MeasureError(f"IP shows {len(edges)} rising edges in the last {WINDOW * 1e9:.0f} ns")
+    measure.emit("freq_error_ppm", abs(measure.ppm_error(measure.frequency(edges), REFERENCE / 2.0)))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, ValueError) as error:
-        print(f"system: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run(main, "system")

@@ -1,4 +1,4 @@
-import sys
+import argparse
 
 import measure
 import session
@@ -11,15 +11,16 @@ MEASURE = 30e-9
 EDGE = 100e-12
 
 
-def trim_sources(vdd):
+def trim_sources(codes, vdd):
+    """One PWL source a bit, holding each code of the list for one segment."""
     sources = []
     for bit in range(6):
-        points = [(0.0, 0.0)]
-        level = 0
-        for code in range(64):
+        level = (codes[0] >> bit) & 1
+        points = [(0.0, level * vdd)]
+        for index, code in enumerate(codes):
             value = (code >> bit) & 1
             if value != level:
-                moment = START + code * SEGMENT
+                moment = START + index * SEGMENT
                 points += [(moment, level * vdd), (moment + EDGE, value * vdd)]
                 level = value
         text = " ".join(f"{moment:.6g} {value:.4g}" for moment, value in points)
@@ -27,24 +28,46 @@ def trim_sources(vdd):
     return sources
 
 
-def main():
+def sweep(codes):
+    """Free-running frequency of each code, in one run."""
     vdd = session.vdd()
-    stop = START + 64 * SEGMENT
+    stop = START + len(codes) * SEGMENT
     control = ["save " + " ".join(session.CORE)] + session.tran_lines(f"{stop:g}", "trim.txt", session.CORE)
     text = session.deck("Gamil trim sweep, free running, injection off", {"ref_mv": 0, "test_level": 1},
-                        control, trim_sources(vdd))
+                        control, trim_sources(codes, vdd))
     session.run("trim", text)
 
     table = session.waveform("trim.txt", session.CORE)
     edges = session.core_edges(table, 0.0)
-    frequencies = []
-    for code in range(64):
-        end = START + (code + 1) * SEGMENT
+    frequencies = {}
+    for index, code in enumerate(codes):
+        end = START + (index + 1) * SEGMENT
         window = [edge for edge in edges if end - MEASURE <= edge < end]
-        frequencies.append(measure.frequency(window))
-    for code, value in enumerate(frequencies):
-        print(f"code {code}: {value / 1e6:.3f} MHz")
-    down, up, step = measure.trim_figures(frequencies)
+        frequencies[code] = measure.frequency(window)
+        print(f"code {code}: {frequencies[code] / 1e6:.3f} MHz")
+    return frequencies
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--transitions", type=int, nargs="+",
+                        help="measure only these codes and the next, for the steps between them")
+    arguments = parser.parse_args()
+
+    if arguments.transitions:
+        codes = sorted({32} | {code + offset for code in arguments.transitions for offset in (0, 1)})
+        if codes[0] < 0 or codes[-1] > 63:
+            raise measure.MeasureError("transitions must lie between codes 0 and 62")
+        frequencies = sweep(codes)
+        steps = [abs(frequencies[code + 1] - frequencies[code]) / frequencies[32] * 100.0
+                 for code in arguments.transitions]
+        for code, step in zip(arguments.transitions, steps):
+            measure.emit(f"step_{code}_pct", step)
+        measure.emit("major_step_max_pct", measure.worst(steps, "max"))
+        return
+
+    frequencies = sweep(list(range(64)))
+    down, up, step = measure.trim_figures([frequencies[code] for code in range(64)])
     measure.emit("f32_mhz", frequencies[32] / 1e6)
     measure.emit("down_pct", down)
     measure.emit("up_pct", up)
@@ -52,8 +75,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, ValueError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run(main, "trim")

@@ -40,6 +40,7 @@ XPN vbn bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=3 ad=2.32 as=2.32
 XDN1 vbn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three units, 30 uA hold vbn after boost
 XDN2 vbn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDN3 vbn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCVBN vbn VSSA sky130_fd_pr__cap_mim_m3_1 w=19 l=19 ; about 0.75 pF, holds vbn against the kick of the core starting
 XOFFV vbn en_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; EN low pulls vbn to VSSA
 
 * VINJ REPLICA

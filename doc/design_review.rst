@@ -22,7 +22,8 @@ not run yet, the last column says so.
      - Core outputs are AC-coupled into CML gates biased from a replica, with the common source near
        0.3 V and a coupling time constant of 5 ns or less.
      - ``system_frequency`` at every corner and the ``buffer_margin`` row (at least 150 mV on both
-       sides) at every corner. The crossings are not run yet.
+       sides) at every corner. Both rows miss at ss_n40C_1v62 on the schematic and stand in the
+       pending list. The crossings are not run yet.
    * - 2
      - A start kick released with EN decays in about 1 ns, before the loop has gain, so the core starts
        from solver noise, 46 to 150 ns late and different with each tolerance.
@@ -36,7 +37,8 @@ not run yet, the last column says so.
      - Serious
      - Core 0.4 and each buffer 0.45 degrees, injection pair at least 40 um2 per device, CML offset
        sigma at most 2 mV, and REF coupling that passes 85% of the 20 mV to the gate.
-     - The ``iq_phase`` row, 30 fixed-seed samples at typical. The 100-sample run is not run yet.
+     - The ``iq_phase`` row, 30 fixed-seed samples at typical. It misses on the schematic and stands in
+       the pending list. The 100-sample run is not run yet.
    * - 4
      - With the resistor's temperature coefficient and the MIM edge term, f(32) falls to about 0.75x at
        the high-R, high-C, 85 C crossing, so code 63 stops 4 to 5% short of 200 MHz. Moderate-inversion
@@ -44,8 +46,8 @@ not run yet, the last column says so.
      - Serious
      - Hard-switched stages with a frequency linear in the trim current, MIM plates of at least 20 um,
        and code 32 near 204 MHz at typical, so the crossings miss by about 2.7% at most.
-     - The ``trim_down``, ``trim_up`` and ``trim_step`` rows at every corner. The crossings are not run
-       yet.
+     - The ``trim_down``, ``trim_up`` and ``trim_step`` rows at every corner. ``trim_step`` misses at
+       ff_85C_1v98 on the schematic and stands in the pending list. The crossings are not run yet.
    * - 5
      - LOCK stays high through power-down, a TEST edge in mid-window corrupts the count by about 1%, and a
        lost reference freezes LOCK high.
@@ -95,4 +97,7 @@ not run yet, the last column says so.
      - Serious
      - Planned: thermometer-decode the upper DAC bits and budget unit matching for a 3-sigma step below
        1%, with the major transitions run under mismatch.
-     - Still open, listed in the pending list. No mismatch run of the trim steps exists yet.
+     - The ``trim_major`` bench and the ``trim_step_mismatch`` row: the 15 to 16, 31 to 32 and 47 to
+       48 steps in 30 mismatch samples at typical, each at most 1%. The case holds. The steps spread
+       from 0.50% to 1.55% around a nominal 0.94%, and 15 of the 30 samples exceed 1%. Still open, and
+       listed in the pending list.

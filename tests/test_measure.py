@@ -100,6 +100,21 @@ def test_lag_small_error():
     assert measure.wrap(lag_value - 90.0) == pytest.approx(1.5, abs=0.05)
 
 
+def edges_at(frequency, phase_degrees):
+    time, value = sine(frequency, phase_degrees)
+    return measure.crossings(time, value, 0.9)
+
+
+def test_quadrature_error_sign_and_both_polarities():
+    ip, in_edges = edges_at(200e6, 0.0), edges_at(200e6, 180.0)
+    late = measure.quadrature_error(ip, edges_at(200e6, 91.0), in_edges, edges_at(200e6, 271.0), 5e-9)
+    early = measure.quadrature_error(ip, edges_at(200e6, 89.0), in_edges, edges_at(200e6, 269.0), 5e-9)
+    assert late == pytest.approx(1.0, abs=0.05)
+    assert early == pytest.approx(-1.0, abs=0.05)
+    one_side = measure.quadrature_error(ip, edges_at(200e6, 92.0), in_edges, edges_at(200e6, 270.0), 5e-9)
+    assert one_side == pytest.approx(1.0, abs=0.05)
+
+
 def test_lag_missing_lead_edges():
     with pytest.raises(MeasureError):
         measure.lag_degrees([0.0], [1e-9, 6e-9, 11e-9, 16e-9], 5e-9)
@@ -187,3 +202,42 @@ def test_trim_figures_missing_code():
         measure.trim_figures([1.0] * 63)
     with pytest.raises(MeasureError):
         measure.trim_figures([1.0] * 63 + [None])
+
+
+def test_band_settle_known_exponential():
+    time = [index * 1e-9 for index in range(200)]
+    value = [10e-6 * (1.0 - math.exp(-moment / 10e-9)) for moment in time]
+    # exp(-t/tau) falls below 5% at 3 tau
+    assert measure.band_settle(time, value, 0.0, 0.05) == pytest.approx(30e-9, abs=1e-9)
+
+
+def test_band_settle_late_excursion_counts():
+    time = [index * 1e-9 for index in range(100)]
+    value = [10e-6] * 100
+    value[60] = 10.6e-6
+    value[20] = 9.0e-6
+    assert measure.band_settle(time, value, 0.0, 0.05) == pytest.approx(61e-9)
+    value[60] = 10.4e-6
+    assert measure.band_settle(time, value, 0.0, 0.05) == pytest.approx(21e-9)
+
+
+def test_band_settle_ignores_before_origin():
+    time = [index * 1e-9 for index in range(50)]
+    value = [0.0] * 10 + [1.0] * 40
+    assert measure.band_settle(time, value, 20e-9, 0.05) == pytest.approx(20e-9)
+
+
+def test_band_settle_ragged_fails():
+    with pytest.raises(MeasureError):
+        measure.band_settle([0.0, 1.0], [1.0], 0.0, 0.05)
+
+
+# POST-PROCESSING EXIT
+
+def test_run_exits_nonzero_on_measure_error(capsys):
+    def broken():
+        raise MeasureError("no edges")
+    with pytest.raises(SystemExit) as stop:
+        measure.run(broken, "bench")
+    assert stop.value.code == 1
+    assert "bench: no edges" in capsys.readouterr().err

@@ -38,6 +38,23 @@ for the bias, and those development decks are not kept in the tree.
 - **Fixed-to-LSB ratio moves with corner.** It drifts +7.6% at ss and -4.3% at ff, from drain-voltage
   differences in the L=1 um mirrors, and moves the trim step with it. Not fixed yet.
 
+- **Core spread wider than planned.** The plan put f(32) between 0.82x and 1.28x of typical across
+  corners. The whole macro in the `trim` bench gives 147.1 MHz at ss_n40C_1v62 and 281.3 MHz at
+  ff_85C_1v98 against 204.3 MHz at typical, 0.72x to 1.38x. The plan counted RL and the MIM plates
+  only. The whole macro adds the gate and junction capacitance of the cross pairs and the buffer
+  inputs, which moves with process, and we have not yet split the spread between these causes. Code
+  63 stops at 184.6 MHz at ss, so the macro cannot reach 200 MHz there and the `system` bench does not
+  lock at that corner. Not fixed yet. The fix is to shrink the parasitic share of the integrating
+  capacitance (cross pairs at a higher current density, larger plates) and to widen the trim range.
+- **Trim step above 1% at ff.** At ff_85C_1v98 the largest step of the `trim` bench is 1.02%, from the
+  drift of the fixed-to-LSB ratio described above. Not fixed yet.
+- **Trim steps under mismatch.** The `trim_major` bench (schematic, 30 mismatch samples at typical)
+  gives worst steps from 0.50% to 1.55% at the 15 to 16, 31 to 32 and 47 to 48 transitions, against
+  a nominal 0.94%, and 15 samples exceed 1%. The worst step spreads by about 0.24% of f(32) (one
+  sigma), a quarter of an LSB. The LSB units are 1 um by 1 um, and the binary upper bits switch up to 63 units at once. Not
+  fixed yet. The fix is a thermometer-decoded upper half with units large enough for a 3-sigma step
+  error below about 0.05% of f(32), which also needs a nominal step nearer 0.85%.
+
 ## Bias and reference slicer
 
 - **Beta multiplier stuck at low current.** The first start-up kick fed gate_n, where M1 absorbed it.
@@ -58,6 +75,25 @@ for the bias, and those development decks are not kept in the tree.
   slicer. Its duty cycle sat at 62% until the feedback switch moved to the low-swing side of the
   feedback resistor.
 
+- **Start-up figure read from the wrong node.** The `startup` bench first timed the bias settling from
+  the vbn voltage, which sits within 5% of its final value long before the current it sets does,
+  because the current goes as the square of the overdrive. The bench now mirrors vbn into a probe
+  device (W=2 um, L=1 um, the core's tail unit) and times that current into a 5% band.
+- **vbn lifted by the core starting.** In the `startup` bench at ss_n40C_1v62 (schematic) the probe
+  current rose to 5.01% above its final value 58 ns after EN, so the row read 58.3 ns against 50 ns. The
+  rise came while the core started and vinj and vcml were still climbing, well before the boost copies
+  were released, and it lifted vbn by 3.4 mV with the vbn copy still connected. A MIM capacitor on vbn
+  shares out the charge coupled into it. In copies of the `startup` deck at ss, 0.5 pF left a 4.05% rise
+  and 1 pF a 2.85% rise, but 1 pF slowed the first charge to 47 ns and 3 pF to 70 ns. With 0.75 pF the
+  `startup` bench gives 22.4 ns at typical, 44.4 ns at ss (peak 3.54% after the core starts) and 17.2 ns
+  at ff.
+- **Bias mismatch can stop the core from starting.** In the `iq_phase` bench (schematic, 30 mismatch
+  samples at typical) one sample did not oscillate within the 450 ns run: its vbn was 0.753 V against
+  0.813 V nominal and its vcml 1.03 V against 1.33 V, so the core and buffer tails ran far below their
+  design current. The constant-gm loop has a mismatch-sensitive operating point through its resistor
+  and the K ratio of its pair. Not fixed yet. The fix is larger devices in the loop and a start
+  detector that checks the current, not only the voltage, before bias-good rises.
+
 ## Buffers
 
 - **Inverter NMOS mismatch.** The falling-edge skew was 0.52 degree sigma with a W=1 um, L=0.15 um
@@ -69,3 +105,38 @@ for the bias, and those development decks are not kept in the tree.
 - **Coupling capacitor.** The coupling capacitor is 250 fF, about 3.4 times the pair's gate load rather
   than ten times, because vcml must charge it at enable. A larger one (400 fF) gave no better matching
   in the buffer's own 30-sample run.
+- **Threshold margin lost at ss.** The `buffer` bench of the whole macro gives a margin of -1.6 mV at
+  ss_n40C_1v62 (365 mV at typical, 243 mV at ff). The constant-gm bias holds the CML swing I R near
+  constant, but the inverter threshold moves with the NMOS and PMOS thresholds and the supply, so at
+  the slow, cold corner with a low supply one CML level no longer clears it. A CML pair at
+  L=0.15 um gave 58 mV at ss and only 3 mV at ff, so that change was dropped. Not fixed yet. The fix
+  is a swing set by a replica of the inverter threshold, or an AC-coupled, self-biased inverter after
+  the CML stage.
+- **Larger buffer loads (attempt 1 on the ss margin).** Loads of 10 kOhm (l=42 um) instead of 7.6 kOhm
+  gave 413 mV at typical but -342 mV at ff_85C_1v98 in the `buffer` bench: the pair and the tail fell
+  into triode and the swing collapsed to 0.46 V to 0.72 V. Dropped.
+- **Lower vcml and a wider inverter PMOS (attempt 2 on the ss margin).** In the `buffer` bench at
+  ss_n40C_1v62 the CML levels are 0.704 V and 1.516 V, so the high side is switched through and the
+  low level is short: the on side carries about 110 uA, not 210 uA, because the constant-gm tail
+  current falls at the cold corner with high-resistance poly while the loads rise. At ff_85C_1v98 the
+  levels are 0.533 V and 1.301 V, so there the pair does not switch through. The inverter threshold
+  sits at VDDA less the PMOS threshold at every corner (0.706 V at ss, 1.057 V at ff), so a wider
+  PMOS moves it by only 10 mV at ss. A common source 25% lower (vcml replica resistor 18 kOhm and
+  15 kOhm instead of 24 kOhm) lifted the high level at ff to 1.42 V and 1.49 V but left the low level
+  at ss at 0.74 V, so the ss margin stays below zero. Dropped.
+- **Larger buffer tail (attempt 3 on the ss margin).** With the 15 kOhm vcml resistor, a tail of 26
+  and of 31 fingers instead of 21 brought the low level at ss to 0.575 V and 0.440 V (margin 266 mV
+  with 31 fingers), but the high level at ff fell to 1.156 V and 0.851 V (margins 99 mV and -206 mV),
+  because the larger current keeps the pair from switching through at ff. The ss corner wants more
+  tail current and the ff corner less, which no fixed ratio to the constant-gm current gives. Not
+  fixed yet, and the row stays open after these three attempts. The fix is a buffer tail set by a
+  voltage across the load's own resistor type, so that the CML swing follows the load resistance and
+  the PMOS threshold rather than the constant-gm current.
+
+## Benches
+
+- **Signed I/Q error held to a maximum.** The `iq_phase` bench printed the signed error, so a sample
+  whose Q output lagged by less than 90 degrees met the 1 degree row however far off it was. In the
+  full schematic run at typical, 15 of the 29 samples that oscillated were negative, down to -2.88
+  degrees. The bench now prints the magnitude as `error_deg` and the signed value as
+  `signed_error_deg`, and the measurement tests hold both signs.
