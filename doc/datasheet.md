@@ -36,8 +36,8 @@ extracted yet.
 
 ## Performance
 
-Schematic figures from the CI run of commit e4d1e02 on 2026-12-24 (`.ci/run`), with both buffers loaded by 50 fF on each output and the reference
-at -30 dBm behind 50 ohm. Rows marked open stand in the pending list of the sign-off configuration.
+Schematic figures from the CI run of commit e4d1e02 on 2026-12-24 (`.ci/run`), with both buffers
+loaded by 50 fF on each output and the reference at -30 dBm behind 50 ohm. Rows marked open stand in the pending list of the sign-off configuration.
 
 | parameter | limit | tt_25C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | bench |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ at -30 dBm behind 50 ohm. Rows marked open stand in the pending list of the sign
 | VDDA current, locked | at most 3 mA | 2.095 mA | | | `supply` |
 | VDDA current, EN low | at most 2 uA | 0.197 uA | 0.034 uA | 0.015 uA | `powerdown` |
 | buffer level beyond the inverter threshold | at least 150 mV | 366 mV | -1.6 mV (open) | 243 mV | `buffer` |
-| I/Q phase error, 30 mismatch samples | at most 1 degree | 4.02 degrees worst, 1.16 sigma (open) | | | `iq_phase` |
+| I/Q phase error, 30 mismatch samples | at most 1 degree | 4.02 degrees worst, 1.16 sigma, 29 of 30 samples start (open) | | | `iq_phase` |
 
 The I/Q row and the step under DAC mismatch (`trim_major`, worst 1.55%, open) are the largest gaps.
 At ss_n40C_1v62 the outputs do not toggle, because the CML low level sits at the inverter threshold,
