@@ -81,7 +81,7 @@ XCS out5p slice_in sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF, far above the sl
 XRF slice_out feedback VSSA sky130_fd_pr__res_high_po w=0.35 l=99 ; 100 kOhm
 XFSW feedback slice_on slice_in VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; on the quiet side of XRF
 * About 1 uA out of slice_in puts the slicer a few tens of mV off its threshold, so with
-* no reference ref_clk rests high instead of at mid-rail.
+* no reference slice_out rests at a rail instead of at mid-rail.
 XSOFF slice_in vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a tenth of a vbn unit
 XSPD slice_in slice_off VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parks slice_in at VSSA
 XSN slice_out slice_in slice_foot VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, limits the standing current
@@ -89,10 +89,44 @@ XSP slice_out slice_in slice_head VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.8
 XSNF slice_foot slice_on VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice XSN, so the cut barely shifts the threshold
 XSPH slice_head slice_off VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; twice XSP
 
-* OUTPUT INVERTERS
-* Both match the slicer inverter, so they switch at its threshold.
-XI1N drive_b slice_out VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* SQUELCH
+* ref_clk is gated off unless the output stage swings more than about 60 mV beyond its common mode, because
+* with no reference the gain chain can clock itself from 2f that couples out of the core. The peak
+* followers share one unit sink, so each runs at the density of the common-mode follower, and XROFF
+* drops the peak by the threshold. The hold plate droops about 60 mV between peaks.
+XRCMP out5p common5 VSSA sky130_fd_pr__res_high_po w=0.35 l=99 ; 100 kOhm, light against the 14 kOhm loads
+XRCMN out5n common5 VSSA sky130_fd_pr__res_high_po w=0.35 l=99
+XFPP VDDA out5p peak VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; peak follower
+XFPN VDDA out5n peak VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; peak follower
+XROFF peak peak_low VSSA sky130_fd_pr__res_high_po w=1 l=17.8 ; 6 kOhm, 60 mV at one vbn unit
+XSKP peak_low vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one vbn unit
+XCPK peak VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF hold, ahead of XROFF so the followers charge it directly
+XFCM VDDA common5 base VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two peak followers' density at idle
+XFCM2 VDDA common5 base VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSKB base vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one vbn unit
+
+* squelch comparator, open when peak_low rises above base
+* PMOS inputs, because the followers put both inputs near 0.3 V.
+XCBN comparator_bias vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one vbn unit
+XCBP comparator_bias comparator_bias VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PMOS unit, 10 uA
+XCBU comparator_bias slice_on VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parks the PMOS bias at VDDA with the bias off
+XCMT compare_tail comparator_bias VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA tail
+XCMA compare_a peak_low compare_tail VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 um2, offset well under the threshold
+XCMB compare_b base compare_tail VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCLA compare_a compare_a VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLB compare_b compare_a VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCPD compare_b slice_off VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the gate shut with the bias off
+XOBN open_b compare_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, the comparator edge is slow
+XOBP open_b compare_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XOPN open open_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOPP open open_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* OUTPUT GATES
+* The NAND matches the slicer inverter's drive, so it switches near the slicer threshold.
+XI1N drive_b slice_out gate_mid VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two in series act as one of W=1
+XI1S gate_mid open VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI1P drive_b slice_out VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XI1Q drive_b open VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XI2N ref_clk drive_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives about 10 fF of logic input
 XI2P ref_clk drive_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
