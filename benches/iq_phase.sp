@@ -1,7 +1,10 @@
-Gamil I/Q phase error at the buffer outputs, locked at code 32
+Gamil I/Q phase error at the buffer outputs, locked at the code nearest 200 MHz at typical
 .include $ROOT/circuits/gamil.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/trim_code.spice
+
+* One fixed code for every sample and corner, so no sample is trimmed on its own.
+.param code=27
 
 .control
 set num_threads=1

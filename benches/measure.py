@@ -146,6 +146,35 @@ def settle_time(edges, phases, tolerance, final_count=8):
     return edges[settled]
 
 
+def holds_phase(edges, reference_frequency, tolerance=5.0, final_count=8):
+    """True when every edge stays within tolerance of the phase that the last edges hold."""
+    if len(edges) < 2 * final_count:
+        raise MeasureError(f"too few edges to judge lock ({len(edges)})")
+    phases = phase_track(edges, reference_frequency)
+    final = circular_mean(phases[-final_count:])
+    return max(abs(wrap(phase - final)) for phase in phases) <= tolerance
+
+
+def nearest_code(frequencies, target):
+    """The measured code nearest the target, and the step to its measured neighbour.
+
+    A code more than one step from the target means the trim range does not reach it, which fails.
+    """
+    if not frequencies:
+        raise MeasureError("no code measured")
+    best = min(frequencies, key=lambda code: abs(frequencies[code] - target))
+    neighbours = [code for code in (best - 1, best + 1) if code in frequencies]
+    if not neighbours:
+        raise MeasureError(f"no neighbour of code {best} measured")
+    step = min(abs(frequencies[code] - frequencies[best]) for code in neighbours)
+    if step <= 0:
+        raise MeasureError(f"codes {best} and its neighbour give the same frequency")
+    if abs(frequencies[best] - target) > step:
+        raise MeasureError(f"nearest code {best} lies {abs(frequencies[best] - target) / step:.1f} steps "
+                           f"from {target / 1e6:.1f} MHz")
+    return best, step
+
+
 def locked(edges, reference_frequency, tolerance_ppm, periods):
     """True when the last periods of the edges run at half the reference within tolerance."""
     measured = frequency(edges, periods)

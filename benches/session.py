@@ -66,19 +66,26 @@ def waveform(name, vectors):
     return measure.read_table(os.path.join(folder(), name), ["time"] + [f"v({vector})" for vector in vectors])
 
 
+def pin_edges(table, start):
+    """Rising crossings of IP against IN, where the user sees the LO."""
+    difference = [p - n for p, n in zip(table["v(ip)"], table["v(in)"])]
+    return measure.crossings(table["time"], difference, 0.0, "rise", start)
+
+
 def core_edges(table, start):
     """Rising zero crossings of the I core output, differentially."""
     difference = [p - n for p, n in zip(table["v(xlo.oip)"], table["v(xlo.oin)"])]
     return measure.crossings(table["time"], difference, 0.0, "rise", start)
 
 
-def tran_lines(stop, output, vectors):
+def tran_lines(stop, output, vectors, max_step="50p"):
     return [
-        f"tran 10p {stop} 0 50p",
+        f"tran 10p {stop} 0 {max_step}",
         f"wrdata {output} " + " ".join(f"v({vector})" for vector in vectors),
     ]
 
 
+PINS = ["ip", "in"]
 CORE = ["xlo.oip", "xlo.oin"]
 
 
@@ -90,14 +97,17 @@ TARGET = 200e6
 
 
 def free_frequency(code, tag):
-    control = ["save " + " ".join(CORE)] + tran_lines(f"{FREE_STOP:g}", f"{tag}.txt", CORE)
+    control = ["save " + " ".join(PINS)] + tran_lines(f"{FREE_STOP:g}", f"{tag}.txt", PINS)
     run(tag, deck(f"Gamil free-running frequency at code {code}", {"code": code, "ref_mv": 0, "test_level": 1},
                   control))
-    return measure.frequency(core_edges(waveform(f"{tag}.txt", CORE), FREE_START))
+    return measure.frequency(pin_edges(waveform(f"{tag}.txt", PINS), FREE_START))
 
 
 def nearest_code():
-    """The trim code whose free-running frequency is nearest 200 MHz, with that frequency."""
+    """The trim code whose free-running frequency is nearest 200 MHz, with that frequency.
+
+    Fails when no code lies within one step of 200 MHz.
+    """
     measured = {}
 
     def measure_code(code):
@@ -121,24 +131,25 @@ def nearest_code():
         measure_code(guess)
 
     best = min(measured, key=lambda code: abs(measured[code] - TARGET))
-    measure_code(best + (1 if measured[best] < TARGET else -1))
-    best = min(measured, key=lambda code: abs(measured[code] - TARGET))
+    for neighbour in (best - 1, best + 1):
+        if 0 <= neighbour <= 63:
+            measure_code(neighbour)
+    for code in sorted(measured):
+        print(f"code {code}: {measured[code] / 1e6:.3f} MHz free running")
+    best, step = measure.nearest_code(measured, TARGET)
     return best, measured[best]
 
 
 # LOCK
 
-def lock_run(code, reference, amplitude_mv, stop, tag, phase=0.0, vectors=CORE):
+def lock_run(code, reference, amplitude_mv, stop, tag, phase=0.0):
     parameters = {"code": code, "ref_mv": amplitude_mv, "test_level": 0, "fref": f"{reference:.9g}",
                   "ref_phase": f"{phase:.6g}"}
-    control = ["save " + " ".join(vectors)] + tran_lines(f"{stop:g}", f"{tag}.txt", vectors)
+    control = ["save " + " ".join(PINS)] + tran_lines(f"{stop:g}", f"{tag}.txt", PINS)
     run(tag, deck(f"Gamil locking to {reference / 1e6:.4f} MHz", parameters, control))
-    return waveform(f"{tag}.txt", vectors)
+    return waveform(f"{tag}.txt", PINS)
 
 
 def holds_lock(table, reference, settle_from, tolerance=5.0):
-    """True when the core edges hold one phase against half the reference after settle_from."""
-    edges = core_edges(table, settle_from)
-    phases = measure.phase_track(edges, reference)
-    final = measure.circular_mean(phases[-8:])
-    return max(abs(measure.wrap(phase - final)) for phase in phases) <= tolerance
+    """True when the output edges hold one phase against half the reference after settle_from."""
+    return measure.holds_phase(pin_edges(table, settle_from), reference, tolerance)

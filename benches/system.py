@@ -1,3 +1,4 @@
+import argparse
 import os
 
 import measure
@@ -6,6 +7,7 @@ import session
 REFERENCE = 400e6
 STOP = 5.9e-6
 WINDOW = 1e-6
+QUIET_FROM = 200e-9
 
 
 def logic_lines():
@@ -31,26 +33,40 @@ def logic_lines():
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--no-reference", action="store_true",
+                        help="REF left undriven with TEST low: the LO runs free and LOCK must stay low")
+    arguments = parser.parse_args()
+
     code, free = session.nearest_code()
     print(f"code {code}: {free / 1e6:.3f} MHz free running")
 
     # The deck's own lines go ahead of the trim sources, which take the code chosen above.
-    control = ["save ip lock", f"tran 10p {STOP:g} 0 50p", "wrdata system.txt v(ip) v(lock)"]
-    text = session.deck("Gamil whole macro with the self-test logic, locking to 400 MHz at -30 dBm",
-                        {"code": code, "fref": f"{REFERENCE:g}"}, control)
+    amplitude = 0 if arguments.no_reference else 20
+    control = ["save ip lock ref_clk", f"tran 10p {STOP:g} 0 50p", "wrdata system.txt v(ip) v(lock) v(ref_clk)"]
+    text = session.deck("Gamil whole macro with the self-test logic, REF at 400 MHz",
+                        {"code": code, "fref": f"{REFERENCE:g}", "ref_mv": amplitude}, control)
     text = text.replace(".control", "\n".join(logic_lines()) + "\n.control", 1)
     session.run("system", text)
 
-    table = session.waveform("system.txt", ["ip", "lock"])
+    table = session.waveform("system.txt", ["ip", "lock", "ref_clk"])
     vdd = session.vdd()
     measure.emit("code", code)
     measure.emit("free_mhz", free / 1e6)
     measure.emit("locked", 1 if table["v(lock)"][-1] > vdd / 2.0 else 0)
+    measure.emit("lock_high_ns", sum(later - earlier for earlier, later, level
+                                     in zip(table["time"], table["time"][1:], table["v(lock)"])
+                                     if level > vdd / 2.0) * 1e9)
+    ref_edges = measure.crossings(table["time"], table["v(ref_clk)"], vdd / 2.0, "rise", QUIET_FROM)
+    measure.emit("ref_clk_edges", len(ref_edges))
 
     edges = measure.crossings(table["time"], table["v(ip)"], vdd / 2.0, "rise", table["time"][-1] - WINDOW)
     if len(edges) < 2:
         raise measure.MeasureError(f"IP shows {len(edges)} rising edges in the last {WINDOW * 1e9:.0f} ns")
-    measure.emit("freq_error_ppm", abs(measure.ppm_error(measure.frequency(edges), REFERENCE / 2.0)))
+    frequency = measure.frequency(edges)
+    measure.emit("freq_mhz", frequency / 1e6)
+    if not arguments.no_reference:
+        measure.emit("freq_error_ppm", abs(measure.ppm_error(frequency, REFERENCE / 2.0)))
 
 
 if __name__ == "__main__":

@@ -149,6 +149,50 @@ def test_settle_time_not_settled_fails():
         measure.settle_time(edges, phases, 5.0)
 
 
+def test_settle_time_band_left_and_entered_again():
+    edges = [index * 5e-9 for index in range(40)]
+    phases = [40.0 if index < 5 else 2.0 for index in range(40)]
+    phases[9] = 12.0
+    phases[10] = -9.0
+    assert measure.settle_time(edges, phases, 5.0) == pytest.approx(11 * 5e-9)
+
+
+def test_holds_phase_steady_and_within_band():
+    edges = [0.3e-9 + index / 200e6 + (1e-12 if index % 2 else -1e-12) for index in range(60)]
+    assert measure.holds_phase(edges, 400e6)
+
+
+def test_holds_phase_rejects_slow_slip():
+    # 0.2 degree an edge: the last edges agree closely, the whole run does not
+    period = 1.0 / 200e6
+    edges = [index * period * (1.0 + 0.2 / 360.0) for index in range(60)]
+    assert not measure.holds_phase(edges, 400e6)
+
+
+def test_holds_phase_too_few_edges_fails():
+    with pytest.raises(MeasureError):
+        measure.holds_phase([index / 200e6 for index in range(10)], 400e6)
+
+
+def test_nearest_code_within_a_step():
+    frequencies = {26: 198.3e6, 27: 200.1e6, 28: 201.9e6}
+    assert measure.nearest_code(frequencies, 200e6) == (27, pytest.approx(1.8e6))
+    frequencies = {28: 201.9e6, 27: 200.1e6, 26: 198.3e6}
+    assert measure.nearest_code(frequencies, 200e6)[0] == 27
+
+
+def test_nearest_code_far_from_target_fails():
+    # Code 63 stops 2.6 steps short of 200 MHz
+    frequencies = {62: 193.5e6, 63: 195.3e6}
+    with pytest.raises(MeasureError):
+        measure.nearest_code(frequencies, 200e6)
+
+
+def test_nearest_code_without_neighbour_fails():
+    with pytest.raises(MeasureError):
+        measure.nearest_code({27: 200.1e6}, 200e6)
+
+
 def test_locked_and_offset():
     edges = [index / 200e6 for index in range(100)]
     assert measure.locked(edges, 400e6, 50, 50)

@@ -1,0 +1,57 @@
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+BENCHES = os.path.join(os.path.dirname(__file__), "..", "benches")
+
+
+def write_outputs(folder, lag_p, lag_n, frequency=200e6, stop=450e-9, step=10e-12):
+    """CMOS-like outputs: IP at phase 0, IN inverted, QP and QN lagging by the given angles."""
+    lines = ["time v(ip) v(in) v(qp) v(qn)"]
+    for index in range(int(stop / step)):
+        moment = index * step
+        angle = 2 * math.pi * frequency * moment
+
+        def level(lag):
+            return 0.9 + 0.9 * math.tanh(4.0 * math.sin(angle - math.radians(lag)))
+
+        lines.append(f"{moment:.6e} {level(0.0)} {level(180.0)} {level(lag_p)} {level(lag_n)}")
+    (folder / "iq_phase.txt").write_text("\n".join(lines) + "\n")
+
+
+def run_iq_phase(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8")
+    return subprocess.run([sys.executable, os.path.join(BENCHES, "iq_phase.py")], env=environment,
+                          capture_output=True, text=True)
+
+
+def figure(output, name):
+    for line in output.splitlines():
+        if line.startswith(f"{name} = "):
+            return float(line.split("=")[1])
+    raise AssertionError(f"{name} not printed")
+
+
+@pytest.mark.parametrize("lag, expected", [(91.0, 1.0), (89.0, -1.0)])
+def test_iq_phase_keeps_the_sign(tmp_path, lag, expected):
+    write_outputs(tmp_path, lag, lag + 180.0)
+    result = run_iq_phase(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "error_deg") == pytest.approx(expected, abs=0.1)
+    assert figure(result.stdout, "freq_mhz") == pytest.approx(200.0, rel=1e-4)
+
+
+def test_iq_phase_fails_an_unlocked_sample(tmp_path):
+    write_outputs(tmp_path, 90.0, 270.0, frequency=201e6)
+    result = run_iq_phase(tmp_path)
+    assert result.returncode != 0
+    assert "not locked" in result.stderr
+    assert "error_deg" not in result.stdout
+
+
+def test_iq_phase_fails_without_its_waveform(tmp_path):
+    result = run_iq_phase(tmp_path)
+    assert result.returncode != 0
