@@ -75,6 +75,19 @@ for the bias, and those development decks are not kept in the tree.
   slicer. Its duty cycle sat at 62% until the feedback switch moved to the low-swing side of the
   feedback resistor.
 
+- **Squelch on the wrong stage.** With no reference the slicer can clock itself from 2f that couples
+  out of the core, so `ref_clk` is now gated by an amplitude squelch: two followers on an output pair
+  hold the peak on a plate, a 6 kOhm drop sets a threshold of about 60 mV, and a comparator against a
+  common-mode follower opens a NAND in front of the `ref_clk` driver. Taken from stage 4, the peak rose
+  only about 55 mV at -40 dBm at typical, because a follower at a few uA tracks the peak only to within
+  a few nVt, so the gate stayed shut. On the output stage (whole macro, schematic, scratch decks of
+  400 ns) the detector clears its threshold by 118 to 161 mV at -40 dBm and stays 38 to 64 mV below
+  it with no reference, at tt_25C_1v80, ss_n40C_1v62 and ff_85C_1v98. The comparator first had NMOS
+  inputs, which sat dead with both inputs near 0.3 V, so it has PMOS inputs.
+- **One stray `ref_clk` edge at enable.** With no reference the squelch opens for about 0.1 ns while the
+  bias comes up (about 20 ns after EN in the same decks), which gives one `ref_clk` edge. The release
+  flip-flops need two edges, so this edge cannot release the core, and the logic cannot finish a window
+  on it. We left it.
 - **Start-up figure read from the wrong node.** The `startup` bench first timed the bias settling from
   the vbn voltage, which sits within 5% of its final value long before the current it sets does,
   because the current goes as the square of the overdrive. The bench now mirrors vbn into a probe
