@@ -6,16 +6,28 @@ CROSSINGS := ff_85C_1v62 ff_85C_1v80_rchigh ss_n40C_1v80_rclow ss_n40C_1v62_rcty
 CROSSING_BENCHES := startup buffer trim system
 JOBS ?= 4
 
-.PHONY: all build check lock signoff plots crossings mismatch100 $(BENCHES) clean
+.PHONY: all build check lock signoff plots layout crossings mismatch100 $(BENCHES) clean
 
 all: build
 
+build: build/rtl/gamil_selftest build/layout/gamil_core.gds
+
 # RTL for the co-simulated benches
-build: build/rtl/gamil_selftest
 
 build/rtl/gamil_selftest: rtl/gamil_selftest.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# Drawn core, from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+build/layout/gamil_core.gds: layout/gamil_core.tcl circuits/gamil_core.spice
+	rm -rf build/layout
+	mkdir -p build/layout
+	GAMIL_ROOT=$(CURDIR) GAMIL_LAYOUT=$(CURDIR)/build/layout magic -dnull -noconsole -rcfile $(MAGICRC) \
+		layout/gamil_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@
+
+layout: build/layout/gamil_core.gds
 
 check:
 	$(PYTHON) -m pytest -q tests
@@ -47,3 +59,5 @@ clean:
 # Datasheet plots from a signoff run folder: make plots RUN=work/full. The PNG files are committed beside their generator.
 plots:
 	$(PYTHON) doc/plots.py $(RUN)
+	$(PYTHON_EXE) layout/render.py build/layout/gamil_core.gds doc/plots/layout.png \
+		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
