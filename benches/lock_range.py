@@ -58,9 +58,16 @@ def edge(code, free, sign, amplitude_mv):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--amplitude-mv", type=float, required=True)
+    parser.add_argument("--code", type=int, help="a fixed trim code instead of the one nearest 200 MHz")
+    parser.add_argument("--at-core", action="store_true", help="read the core outputs instead of the pins")
+    parser.add_argument("--schematics", nargs="*", default=[], help="cells to include from their schematics")
     arguments = parser.parse_args()
+    session.configure("core" if arguments.at_core else "pins", arguments.schematics)
 
-    code, free = session.nearest_code()
+    if arguments.code is None:
+        code, free = session.nearest_code()
+    else:
+        code, free = arguments.code, session.free_frequency(arguments.code, f"free_{arguments.code}")
     print(f"code {code}: {free / 1e6:.3f} MHz free running")
     up = edge(code, free, +1, arguments.amplitude_mv)
     down = edge(code, free, -1, arguments.amplitude_mv)

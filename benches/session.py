@@ -10,6 +10,18 @@ ROOT = os.getcwd()
 # Matches the [spice] options of the sign-off configuration, which command benches do not receive.
 OPTIONS = ".option reltol=1e-3"
 
+# Where lock and frequency are read: at the pins by default, or at the core outputs for the
+# bench of the core alone, whose configuration supplies only the core, so the other blocks come
+# from their schematics.
+SETTINGS = {"probe": "pins", "schematics": []}
+
+
+def configure(probe="pins", schematics=()):
+    if probe not in ("pins", "core"):
+        raise measure.MeasureError(f"unknown probe {probe}")
+    SETTINGS["probe"] = probe
+    SETTINGS["schematics"] = list(schematics)
+
 
 def environment(name):
     value = os.environ.get(name)
@@ -32,6 +44,9 @@ def deck(title, parameters, control, trim_sources=None):
         title,
         f".include {environment('SIGNOFF_HEADER')}",
         f".include {environment('SIGNOFF_NETLIST')}",
+    ]
+    lines += [f".include {ROOT}/circuits/{cell}.spice" for cell in SETTINGS["schematics"]]
+    lines += [
         f".include {ROOT}/circuits/gamil.spice",
         f".include {ROOT}/benches/fixture.spice",
         OPTIONS,
@@ -89,6 +104,14 @@ PINS = ["ip", "in"]
 CORE = ["xlo.oip", "xlo.oin"]
 
 
+def probe_vectors():
+    return PINS if SETTINGS["probe"] == "pins" else CORE
+
+
+def probe_edges(table, start):
+    return pin_edges(table, start) if SETTINGS["probe"] == "pins" else core_edges(table, start)
+
+
 # FREE-RUNNING FREQUENCY
 
 FREE_STOP = 220e-9
@@ -97,10 +120,11 @@ TARGET = 200e6
 
 
 def free_frequency(code, tag):
-    control = ["save " + " ".join(PINS)] + tran_lines(f"{FREE_STOP:g}", f"{tag}.txt", PINS)
+    vectors = probe_vectors()
+    control = ["save " + " ".join(vectors)] + tran_lines(f"{FREE_STOP:g}", f"{tag}.txt", vectors)
     run(tag, deck(f"Gamil free-running frequency at code {code}", {"code": code, "ref_mv": 0, "test_level": 1},
                   control))
-    return measure.frequency(pin_edges(waveform(f"{tag}.txt", PINS), FREE_START))
+    return measure.frequency(probe_edges(waveform(f"{tag}.txt", vectors), FREE_START))
 
 
 def nearest_code():
@@ -145,11 +169,12 @@ def nearest_code():
 def lock_run(code, reference, amplitude_mv, stop, tag, phase=0.0):
     parameters = {"code": code, "ref_mv": amplitude_mv, "test_level": 0, "fref": f"{reference:.9g}",
                   "ref_phase": f"{phase:.6g}"}
-    control = ["save " + " ".join(PINS)] + tran_lines(f"{stop:g}", f"{tag}.txt", PINS)
+    vectors = probe_vectors()
+    control = ["save " + " ".join(vectors)] + tran_lines(f"{stop:g}", f"{tag}.txt", vectors)
     run(tag, deck(f"Gamil locking to {reference / 1e6:.4f} MHz", parameters, control))
-    return waveform(f"{tag}.txt", PINS)
+    return waveform(f"{tag}.txt", vectors)
 
 
 def holds_lock(table, reference, settle_from, tolerance=5.0):
     """True when the output edges hold one phase against half the reference after settle_from."""
-    return measure.holds_phase(pin_edges(table, settle_from), reference, tolerance)
+    return measure.holds_phase(probe_edges(table, settle_from), reference, tolerance)
