@@ -6,7 +6,10 @@
 xbias VDDA VSSA EN vbn vinj vcml bgood gamil_bias
 
 * CORE
-xcore VDDA VSSA EN vbn vinj bgood REF TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 oip oin oqp oqn gamil_core
+* run is tied to bgood until the release flip-flops are in place.
+xinject VDDA VSSA vinj REF TEST gate_i gate_q gamil_inject
+xtrim VDDA VSSA vbn bgood TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 tune_i tune_q oip oin oqp oqn gamil_trim
+xcore VDDA VSSA vbn gate_i gate_q tune_i tune_q oip oin oqp oqn gamil_core
 
 * BUFFERS
 xbufi VDDA VSSA vbn vcml oip oin IP IN osc_clk gamil_buf
@@ -26,6 +29,10 @@ cwire_vbn vbn VSSA 40f
 cwire_vinj vinj VSSA 8f
 cwire_vcml vcml VSSA 15f
 cwire_bgood bgood VSSA 8f
+cwire_gate_i gate_i VSSA 4f
+cwire_gate_q gate_q VSSA 4f
+cwire_tune_i tune_i VSSA 8f
+cwire_tune_q tune_q VSSA 8f
 cwire_osc osc_clk VSSA 10f
 cwire_ref_clk ref_clk VSSA 10f
 
