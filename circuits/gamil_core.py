@@ -18,9 +18,14 @@ RB_LENGTH = 7.46
 RB_OHM = "2k"
 COUPLE_PLATES = 2
 COUPLE_PLATE = 22
-LSB_LENGTH = 1
+UNIT_WIDTH = 1
+UNIT_LENGTH = 1
+LSB_DIODES = 9
+SEGMENT_UNITS = 8
 FIXED_UNITS = 21
-LSB_DIODE = 9
+SWITCH_PER_UNIT = 0.5
+STEER_WIDTH = 15
+KICK_WIDTH = 1.2
 
 
 def fmt(value):
@@ -113,43 +118,123 @@ def inject():
     return "\n".join(out) + "\n"
 
 
+def inverter(name, output, node_in, nmos_width, pmos_width, pmos_length=0.18, nmos_length=0.15):
+    return [mos(f"{name}N", output, node_in, "VSSA", "VSSA", NFET, nmos_width, nmos_length),
+            mos(f"{name}P", output, node_in, "VDDA", "VDDA", PFET, pmos_width, pmos_length)]
+
+
+def nand(name, output, inputs):
+    """Slow static gate; L=0.5 keeps the PMOS leakage low with EN low."""
+    lines = []
+    chain = output
+    for index, node in enumerate(inputs):
+        source = "VSSA" if index == len(inputs) - 1 else f"{output}_n{index}"
+        lines.append(mos(f"{name}N{index}", chain, node, source, "VSSA", NFET, 1, 0.5))
+        chain = source
+    for index, node in enumerate(inputs):
+        lines.append(mos(f"{name}P{index}", output, node, "VDDA", "VDDA", PFET, 1, 0.5))
+    return lines
+
+
+def nor(name, output, inputs):
+    lines = []
+    chain = "VDDA"
+    for index, node in enumerate(inputs):
+        drain = output if index == len(inputs) - 1 else f"{output}_p{index}"
+        lines.append(mos(f"{name}P{index}", drain, node, chain, "VDDA", PFET, 2, 0.5))
+        chain = drain
+    for index, node in enumerate(inputs):
+        lines.append(mos(f"{name}N{index}", output, node, "VSSA", "VSSA", NFET, 0.5, 0.5))
+    return lines
+
+
+def slow_inverter(name, output, node_in):
+    return inverter(name, output, node_in, 0.5, 1, pmos_length=0.5, nmos_length=0.5)
+
+
+def unit(name, drain):
+    return mos(name, drain, "vlsb", "VSSA", "VSSA", NFET, UNIT_WIDTH, UNIT_LENGTH)
+
+
 def trim():
     out = [HEADER, ""]
     add = out.append
+    extend = out.extend
     add(".subckt gamil_trim VDDA VSSA vbn run TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 tune_i tune_q oip oin oqp oqn")
     add("")
 
-    add("* START KICK")
-    add("* One vbn unit pulls on oip while run is low, so every start has the same sign.")
-    add(mos("XKU", "kick_drain", "vbn", "VSSA", "VSSA", NFET, 2, 1, 1, "one vbn unit, about 3.5% of Itune"))
-    add(mos("XKS", "oip", "run_b", "kick_drain", "VSSA", NFET, 1, 0.15, 1, "switch"))
-    add(mos("XIRP", "run_b", "run", "VDDA", "VDDA", PFET, 1, 0.15, 1, "minimum inverter"))
-    add(mos("XIRN", "run_b", "run", "VSSA", "VSSA", NFET, 0.5, 0.15, 1, "minimum inverter"))
+    add("* RUN BUFFER")
+    add("* go comes one stage after run_b and hold two, so on release the tune side turns on before")
+    add("* the dummy side turns off and the DAC nodes never lose their path.")
+    extend(inverter("XIR1", "run_b", "run", 1, 2))
+    extend(inverter("XIR2", "run_d", "run_b", 1.5, 3))
+    extend(inverter("XIGO", "go", "run_b", 4, 8))
+    extend(inverter("XIHD", "hold", "run_d", 4, 8))
     add("")
+
+    add("* HOLD KICKS")
+    add("* While held, IP and QP sit high. The Q outputs then push the I stage over at once and the")
+    add("* I outputs hold the Q stage, so release starts on the limit cycle.")
+    for label, node in (("I", "oin"), ("Q", "oqn")):
+        add(mos(f"XKU{label}", f"kick_{label.lower()}", "vbn", "VSSA", "VSSA", NFET, KICK_WIDTH, 1, 1,
+                "vbn unit at 0.6 width, about 3% of the stage tail"))
+        add(mos(f"XKS{label}", node, "hold", f"kick_{label.lower()}", "VSSA", NFET, 1, 0.15))
+    add("")
+
+    add("* THERMOMETER DECODE")
+    add("* segment k is on when TRIM5..TRIM3 reads k or more")
+    extend(slow_inverter("XIT3", "trim3_b", "TRIM3"))
+    extend(slow_inverter("XIT4", "trim4_b", "TRIM4"))
+    extend(slow_inverter("XIT5", "trim5_b", "TRIM5"))
+    extend(nor("XD1", "seg1_b", ["TRIM5", "TRIM4", "TRIM3"]))
+    extend(nor("XD2", "seg2_b", ["TRIM5", "TRIM4"]))
+    extend(nand("XD3A", "both43_b", ["TRIM4", "TRIM3"]))
+    extend(nand("XD3", "seg3", ["trim5_b", "both43_b"]))
+    extend(nor("XD5A", "either43_b", ["TRIM4", "TRIM3"]))
+    extend(nor("XD5", "seg5", ["trim5_b", "either43_b"]))
+    extend(nand("XD6", "seg6_b", ["TRIM5", "TRIM4"]))
+    extend(nand("XD7", "seg7_b", ["TRIM5", "TRIM4", "TRIM3"]))
+    extend(slow_inverter("XS1", "seg1", "seg1_b"))
+    extend(slow_inverter("XS2", "seg2", "seg2_b"))
+    extend(slow_inverter("XS4", "seg4", "trim5_b"))
+    extend(slow_inverter("XS6", "seg6", "seg6_b"))
+    extend(slow_inverter("XS7", "seg7", "seg7_b"))
+    add("")
+
     add("* LSB BIAS")
-    add(f"* Two vbn units, turned round by a PMOS mirror, feed {LSB_DIODE} LSB units, so an LSB is 2/{LSB_DIODE}")
+    add(f"* Two vbn units, turned round by a PMOS mirror, feed {LSB_DIODES} LSB units, so an LSB is 2/{LSB_DIODES}")
     add("* of a vbn unit. LSB units stay 1 um wide, because narrower devices drift against the vbn")
     add("* units by about 12% across corners and would move the trim step with them.")
     for index in range(2):
         add(mos(f"XLF{index}", "lsb_mirror", "vbn", "VSSA", "VSSA", NFET, 2, 1, 1, "vbn unit"))
     add(mos("XLPD", "lsb_mirror", "lsb_mirror", "VDDA", "VDDA", PFET, 8, 1, 2, "20 uA at a low overdrive"))
     add(mos("XLPM", "vlsb", "lsb_mirror", "VDDA", "VDDA", PFET, 8, 1, 2, "matches XLPD"))
-    for index in range(LSB_DIODE):
-        add(mos(f"XLD{index}", "vlsb", "vlsb", "VSSA", "VSSA", NFET, 1, LSB_LENGTH, 1, "LSB unit"))
+    for index in range(LSB_DIODES):
+        add(unit(f"XLD{index}", "vlsb"))
     add("")
 
+    selects = [("b0", "TRIM0", 1), ("b1", "TRIM1", 2), ("b2", "TRIM2", 4)]
+    selects += [(f"s{segment}", f"seg{segment}", SEGMENT_UNITS) for segment in range(1, 8)]
     for label, tune in (("I", "tune_i"), ("Q", "tune_q")):
-        add(f"* {label} TRIM DAC")
+        low = label.lower()
+        dac = f"dac_{low}"
+        add(f"* {label} DAC")
         add(f"* fixed part, {FIXED_UNITS} vbn units")
         for index in range(FIXED_UNITS):
-            add(mos(f"XF{label}{index:02d}", tune, "vbn", "VSSA", "VSSA", NFET, 2, 1, 1, "vbn unit"))
-        for bit in range(6):
-            node = f"bit{bit}_{label.lower()}"
-            add(f"* bit {bit}, {2 ** bit} LSB units")
-            for index in range(2 ** bit):
-                add(mos(f"XU{label}{bit}_{index:02d}", node, "vlsb", "VSSA", "VSSA", NFET, 1, LSB_LENGTH, 1, "LSB unit"))
-            add(mos(f"XS{label}{bit}", node, f"TRIM{bit}", tune, "VSSA", NFET, 0.5 * 2 ** bit, 0.15,
-                    max(1, 2 ** bit // 4), "switch scaled with the bit, same drop on every bit"))
+            add(mos(f"XF{label}{index:02d}", dac, "vbn", "VSSA", "VSSA", NFET, 2, 1, 1))
+        add("* binary bits 0 to 2, then seven equal segments of eight LSB units")
+        for name, gate, count in selects:
+            node = f"{name}_{low}"
+            for index in range(count):
+                add(unit(f"XU{label}{name}_{index}", node))
+            add(mos(f"XS{label}{name}", dac, gate, node, "VSSA", NFET, SWITCH_PER_UNIT * count, 0.15, 1,
+                    "scaled with its units, same drop on every switch"))
+        add("")
+
+        add(f"* {label} STEERING")
+        add(mos(f"XSG{label}", tune, "go", dac, "VSSA", NFET, STEER_WIDTH, 0.15, STEER_WIDTH // 5))
+        add(mos(f"XSD{label}", "VDDA", "hold", dac, "VSSA", NFET, STEER_WIDTH, 0.15, STEER_WIDTH // 5,
+                "dummy drain keeps the DAC current flowing while held"))
         add("")
 
     add(".ends gamil_trim")
