@@ -21,6 +21,74 @@ for the bias, and those development decks are not kept in the tree.
 
 ## Core
 
+The oscillator is three cells, all typed out by `circuits/gamil_core.py`:
+
+| cell | contents |
+|---|---|
+| gamil_core | the two integrator stages, the injection pair and its tail (to be drawn) |
+| gamil_inject | REF coupling, injection gate bias, TEST gating |
+| gamil_trim | trim DACs, their LSB bias, the thermometer decode, the run buffer, the hold steering and the kicks |
+
+### Hold and release
+
+While `run` is low the core is held latched with IP high and QP high. Each DAC's output current is
+steered into a dummy drain at VDDA, so the DAC nodes, vbn and the supply current stay close to their
+running values, and a kick of about 3% of the stage tail (a vbn unit at 0.6 of its width) pulls oin
+and oqn low. In that state the Q outputs already push the I stage over and the I outputs hold the Q
+stage, so the first transition after release is the I stage falling and the core starts on its limit
+cycle. `run` enters through a minimum inverter (about 6 fF). The tune-side steering gate (`go`) turns
+on one stage before the dummy gate (`hold`) turns off, so the DAC nodes never lose their path. In
+this tree `run` is tied to bias-good until the release flip-flops are in place.
+
+### Frequency spread
+
+We split the spread of f(32) into its causes with scratch decks of the whole macro before the cells
+were split (schematic, free running, TEST high, one corner file changed at a time from typical):
+
+| case | f(32), MHz | against typical |
+|---|---|---|
+| typical | 204.8 | 1 |
+| R high / low | 181.2 / 237.5 | 0.885 / 1.159 |
+| C high / low | 186.0 / 226.4 | 0.908 / 1.106 |
+| MOS ss / ff | 189.8 / 224.8 | 0.927 / 1.098 |
+| -40 C / 85 C | 205.3 / 200.1 | 1.003 / 0.977 |
+| 1.62 V / 1.98 V | 201.3 / 207.7 | 0.983 / 1.014 |
+| ss_n40C_1v62 (R and C high) | 147.2 | 0.719 |
+| ff_85C_1v98 (R and C low) | 281.8 | 1.376 |
+| ff, 85 C, 1.62 V, R and C low | 272.6 | 1.331 |
+| ff, 85 C, 1.98 V, R and C high | 179.5 | 0.877 |
+| ss, -40 C, 1.62 V, R and C low | 239.0 | 1.167 |
+
+The highest-to-lowest ratio is 1.91. R and C alone give 1.60, so process, temperature and supply
+together must stay within 1.13 to meet 1.80. About half of the MOS share is the trim current ratio
+itself: in the same decks Itune over the injection tail current is 0.655 at typical, 4.3% lower
+with ss devices and 4.7% higher with ff devices, 2.2% lower at -40 C and 0.7% higher at 85 C. The
+fixed part of the DAC and the injection tail are both vbn units, but at different drain voltages,
+and the LSB part comes through its own mirror.
+
+Note that with the corner pairing of the sign-off (ss cold, ff hot) the resistor's temperature
+coefficient of +0.05%/K narrows the spread, because it lowers f at the fast, hot corner and raises it
+at the slow, cold one. Cancelling it keeps a trimmed part on frequency over temperature but widens
+the corner ratio by about 6%, which the MOS share then has to give back.
+
+### Failures
+
+- **Large DAC units cannot settle at enable.** A first DAC with 4 um2 units (W=1 um, L=4 um) and the
+  fixed part built from the same unit puts about 340 units, 8 to 9 pF, on the LSB gate line. Fed by the
+  20 uA LSB bias, that line reached only 0.69 V of its 0.75 V 190 ns after EN in a scratch run of the
+  whole macro at typical (schematic), against 20 ns for every RC on the enable path. Charging it within
+  20 ns takes several hundred uA, and a plain diode bank settles with C over gm of the diodes, about
+  50 ns with nine diodes. That DAC was dropped. The landed DAC keeps the 1 um by 1 um LSB unit and the
+  vbn-unit fixed part, with thermometer upper bits. The fix is a DAC whose step accuracy does not hang
+  on the gate line, for example vbn units split by large matched cascode dividers, whose common gate
+  can be driven hard because its value does not set the current.
+- **LSB line slow already with 1 um units.** In the same scratch run with 1 um units, vlsb is at
+  0.49 V of its final 0.72 V when bias-good rises (27.5 ns after EN) and settles about 45 ns after EN,
+  so the first cycles after release run with a short trim current. Not fixed yet.
+- **Core tails not up at bias-good.** In the same run vinj, the injection gate bias, is at 0.85 V of
+  its final 1.27 V when bias-good rises, so the ML tails carry a fraction of their current and the
+  held core is barely latched (9 mV between oip and oin) when `run` follows bias-good. The release
+  must wait for vinj, through bias-good or the release timer. Not fixed yet.
 - **Cross pair sources too low at ss.** The first cut (ML W=10 um at 20 uA/um, RL 1.5 kOhm) put the
   ML sources at 0.29 V at ss_n40C_1v62, which left no room for the injection pair and its tail. ML
   was widened to W=60 um and RL lowered to 1.04 kOhm, which raised the sources to 0.50 V in the core's
@@ -42,18 +110,29 @@ for the bias, and those development decks are not kept in the tree.
   corners. The whole macro in the `trim` bench gives 147.1 MHz at ss_n40C_1v62 and 281.3 MHz at
   ff_85C_1v98 against 204.3 MHz at typical, 0.72x to 1.38x. The plan counted RL and the MIM plates
   only. The whole macro adds the gate and junction capacitance of the cross pairs and the buffer
-  inputs, which moves with process, and we have not yet split the spread between these causes. Code
+  inputs, which moves with process. The split between the causes is in the table above. Code
   63 stops at 184.6 MHz at ss, so the macro cannot reach 200 MHz there and the `system` bench does not
   lock at that corner. Not fixed yet. The fix is to shrink the parasitic share of the integrating
   capacitance (cross pairs at a higher current density, larger plates) and to widen the trim range.
 - **Trim step above 1% at ff.** At ff_85C_1v98 the largest step of the `trim` bench is 1.02%, from the
-  drift of the fixed-to-LSB ratio described above. Not fixed yet.
+  drift of the fixed-to-LSB ratio described above. With the held core and thermometer segments the
+  `trim` bench (schematic) gives:
+
+  | corner | f(32), MHz | f(0) to f(63), MHz | largest step | first and last step |
+  |---|---|---|---|---|
+  | tt_25C_1v80 | 204.8 | 146.7 to 263.2 | 0.928% | 0.767%, 0.927% |
+  | ss_n40C_1v62 | 146.8 | 108.8 to 184.1 | 0.829% | 0.698%, 0.821% |
+  | ff_85C_1v98 | 282.5 | 196.5 to 370.0 | 1.010% | 0.808%, 1.008% |
+
+  The steps grow along the code, so the first-to-last ratio is 1.21 against the 1.08 budget, and the
+  last steps at ff still miss 1%. The fixed part is still vbn units. Not fixed yet.
 - **Trim steps under mismatch.** The `trim_major` bench (schematic, 30 mismatch samples at typical)
   gives worst steps from 0.50% to 1.55% at the 15 to 16, 31 to 32 and 47 to 48 transitions, against
   a nominal 0.94%, and 15 samples exceed 1%. The worst step spreads by about 0.24% of f(32) (one
-  sigma), a quarter of an LSB. The LSB units are 1 um by 1 um, and the binary upper bits switch up to 63 units at once. Not
-  fixed yet. The fix is a thermometer-decoded upper half with units large enough for a 3-sigma step
-  error below about 0.05% of f(32), which also needs a nominal step nearer 0.85%.
+  sigma), a quarter of an LSB. The LSB units are 1 um by 1 um, and the binary upper bits switched up
+  to 63 units at once. The upper three bits are now seven thermometer segments of eight units
+  (static CMOS decode in gamil_trim), so a major transition (7 to 8, 15 to 16 and so on) switches 15
+  units. The units are still 1 um by 1 um, for the settling reason above. Not fixed yet.
 
 ## Bias and reference slicer
 
