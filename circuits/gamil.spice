@@ -9,8 +9,8 @@ xbias VDDA VSSA EN vbn vinj vcml bgood gamil_bias
 xcore VDDA VSSA EN vbn vinj bgood REF TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 oip oin oqp oqn gamil_core
 
 * BUFFERS
-xbufi VDDA VSSA vbn vcml oip oin IP IN osc_clk gamil_buf
-xbufq VDDA VSSA vbn vcml oqp oqn QP QN clk_dummy gamil_buf
+xbufi VDDA VSSA EN vbn vcml oip oin IP IN osc_clk gamil_buf
+xbufq VDDA VSSA EN vbn vcml oqp oqn QP QN clk_dummy gamil_buf
 
 * REFERENCE SLICER
 xslicer VDDA VSSA vbn REF ref_clk gamil_refslicer

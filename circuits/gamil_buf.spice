@@ -1,4 +1,8 @@
-.subckt gamil_buf VDDA VSSA vbn vcml inp inn outp outn clk
+.subckt gamil_buf VDDA VSSA EN vbn vcml inp inn outp outn clk
+
+* ENABLE
+xen_n en_b EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives two gates
+xen_p en_b EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 0.18 um for low leakage
 
 * INPUT COUPLING
 * The coupling capacitors are about 3.4 times the pair's effective gate load rather than ten times, because the
@@ -9,22 +13,45 @@ xrbias_p vcml gate_p VSSA sky130_fd_pr__res_high_po w=0.69 l=30 ; 14.7 kOhm, 4.4
 xrbias_n vcml gate_n VSSA sky130_fd_pr__res_high_po w=0.69 l=30 ; 14.7 kOhm, 4.4 ns coupling time constant
 
 * CML PAIR
-xpair_p drain_p gate_p source VSSA sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; 7 um2 for 2 mV offset sigma, 7.5 uA/um as in the vcml replica
-xpair_n drain_n gate_n source VSSA sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; 7 um2 for 2 mV offset sigma, 7.5 uA/um as in the vcml replica
+* cml_p follows inp and cml_n follows inn.
+xpair_p cml_n gate_p source VSSA sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; 7 um2, 1.8 mV offset sigma from the kit's 3.36 mV um
+xpair_n cml_p gate_n source VSSA sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; 7 um2, 1.8 mV offset sigma from the kit's 3.36 mV um
 xtail source vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=42 l=1 nf=21 ad=6.38 as=6.38 pd=50.38 ps=50.38 ; 21 fingers of the 2u/1u unit, 210 uA
-xload_p VDDA drain_p VSSA sky130_fd_pr__res_high_po w=1.41 l=32 ; 7.6 kOhm, 1.6 V nominal drop so the low level clears the threshold at ff with low R
-xload_n VDDA drain_n VSSA sky130_fd_pr__res_high_po w=1.41 l=32 ; 7.6 kOhm, 1.6 V nominal drop so the low level clears the threshold at ff with low R
+xload_p VDDA cml_p VSSA sky130_fd_pr__res_high_po w=1.41 l=32 ; 7.6 kOhm
+xload_n VDDA cml_n VSSA sky130_fd_pr__res_high_po w=1.41 l=32 ; 7.6 kOhm
 
-* OUTPUT INVERTERS
-* The CML output hangs from VDDA, so the threshold is pulled up with a strong PMOS. The PMOS is 0.18 um long
-* because the 0.15 um device leaks about 60 nA/um at ff and 85 C.
-xinv_pn outp drain_p VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.6 um2 keeps the edge skew sigma near 4 ps at tt
-xinv_pp outp drain_p VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; threshold about 0.93 V below VDDA
-xinv_nn outn drain_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the outp inverter
-xinv_np outn drain_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; same as the outp inverter
+* OUTPUT COUPLING
+xcs_p cml_p sb_in_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF, about four times the inverter input
+xcs_n cml_n sb_in_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF, about four times the inverter input
+
+* SELF-BIASED INVERTERS
+* The feedback resistor holds each input at its own inverter's trip point, so the CML swing only has
+* to clear that point. Its time constant with the input node (about 20 ns) trades the settling after
+* enable against the droop within each half period. EN low opens the feedback at the output end, where
+* the transmission gate always sees a rail, and parks the input at VDDA. The CML drains fall when the
+* tail turns on, which pushes the input from VDDA towards the trip point rather than away from it.
+xsb_pn sb_out_p sb_in_p VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long, conducts through the whole cycle
+xsb_pp sb_out_p sb_in_p VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long, conducts through the whole cycle
+xrf_p sb_in_p fb_p VSSA sky130_fd_pr__res_high_po w=0.35 l=145 ; 150 kOhm
+xfbn_p fb_p EN sb_out_p VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a few kOhm against 150 kOhm
+xfbp_p fb_p en_b sb_out_p VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; long for low leakage when open
+xpre_p sb_in_p EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, its leakage must not shift the input
+
+xsb_nn sb_out_n sb_in_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as the p side
+xsb_np sb_out_n sb_in_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as the p side
+xrf_n sb_in_n fb_n VSSA sky130_fd_pr__res_high_po w=0.35 l=145 ; same as the p side
+xfbn_n fb_n EN sb_out_n VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same as the p side
+xfbp_n fb_n en_b sb_out_n VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; same as the p side
+xpre_n sb_in_n EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same as the p side
+
+* OUTPUT DRIVERS
+xdrv_pn outp sb_out_p VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 80 ps into the 50 fF pin
+xdrv_pp outp sb_out_p VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; on while EN is low, so 0.15 um is fine
+xdrv_nn outn sb_out_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the outp driver
+xdrv_np outn sb_out_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as the outp driver
 
 * CLOCK TAP
 xclk_n clk outn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small load on outn, drives a few logic inputs
-xclk_p clk outn VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice the NMOS for even edges
+xclk_p clk outn VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off while EN is low, 0.18 um for low leakage
 
 .ends gamil_buf

@@ -96,6 +96,20 @@ for the bias, and those development decks are not kept in the tree.
 
 ## Buffers
 
+Each buffer is a CML pair whose outputs are AC-coupled (100 fF) into self-biased inverters, one per
+side. A `res_high_po` feedback resistor (150 kOhm) from each inverter's output to its input holds the
+input at that inverter's own trip point at every corner, so the CML swing only has to clear that
+point. A second inverter drives the 50 fF pin, and `clk` is a third, small inverter on `outn`. The
+CML input stage (250 fF coupling, W=14 um, L=0.5 um pair) is the same as in the first cut, so the
+core sees the same load.
+
+| state | self-biased inputs | pins IP, IN, QP, QN | osc_clk |
+|---|---|---|---|
+| EN high | trip point, CML swing around it | toggle | toggles |
+| EN low | VDDA, feedback open | VDDA | VSSA |
+
+Note that the pins now sit high in power-down, where the first cut held them low.
+
 - **Inverter NMOS mismatch.** The falling-edge skew was 0.52 degree sigma with a W=1 um, L=0.15 um
   inverter NMOS. It is now W=2 um, L=0.3 um.
 - **Power-down leakage.** The L=0.15 um inverter PMOS leaked about 57 nA/um at ff, 85 C, and the
@@ -128,10 +142,33 @@ for the bias, and those development decks are not kept in the tree.
   and of 31 fingers instead of 21 brought the low level at ss to 0.575 V and 0.440 V (margin 266 mV
   with 31 fingers), but the high level at ff fell to 1.156 V and 0.851 V (margins 99 mV and -206 mV),
   because the larger current keeps the pair from switching through at ff. The ss corner wants more
-  tail current and the ff corner less, which no fixed ratio to the constant-gm current gives. Not
-  fixed yet, and the row stays open after these three attempts. The fix is a buffer tail set by a
-  voltage across the load's own resistor type, so that the CML swing follows the load resistance and
-  the PMOS threshold rather than the constant-gm current.
+  tail current and the ff corner less, which no fixed ratio to the constant-gm current gives. The
+  threshold-crossing buffer was therefore dropped for the self-biased inverter below.
+- **Self-biased inverter after the CML stage.** With the threshold-crossing buffer replaced, the
+  `buffer` bench (schematic, no mismatch) gives a margin of 396 mV at tt_25C_1v80, 362 mV at
+  ss_n40C_1v62 and 252 mV at ff_85C_1v98, and every output toggles at each corner. The margin is the
+  swing at the self-biased inputs beyond the trip point of a replica inverter. Copies of the same
+  deck (schematic) at the crossings give 312 mV at ss, 85 C, 1.62 V with R and C high, 347 mV at ff,
+  -40 C, 1.98 V with R and C low, 221 mV at ff, 85 C, 1.62 V with R and C low, 389 mV at ss devices
+  with R and C low, and 381 mV at ff devices with R and C high. The bias resistor made 7% longer
+  stands in for a 3-sigma bias sample. It lowers the CML tail current from 204 uA to 185 uA at
+  typical and gives about 9% less current, with margins of 380 mV at typical and
+  the margin figure at ss_n40C_1v62 was not recorded. At ff_85C_1v98 a 5% longer resistor raised the margin to 300 mV, because
+  the pair switches through further.
+- **Trip point below mid-supply.** At the trip point both inverter devices are near weak inversion,
+  so the trip point (0.745 V at typical, 0.626 V at ss, 0.874 V at ff) barely follows the width ratio.
+  A PMOS twelve times the NMOS instead of four raised it by only 37 mV at typical. Because no DC current flows in the feedback
+  resistor, the input's mean equals the output's mean, and with the output near 50% duty the input
+  settles about 55 mV above the trip point once the core runs. That costs the same amount of margin
+  on the low side, which we accept.
+- **Droop against settling.** The feedback resistor carries about 7 uA in each half period, so its
+  time constant with the input node (about 20 ns) trades the droop within a half period against the
+  settling after enable. In copies of the `buffer` deck (schematic) the inputs reach the trip point
+  13 ns after EN at typical, but the CML tail turning on then pulls them 145 mV below it, and they
+  are back at the trip point 30 ns after EN at typical and 45 ns after EN at ss, 85 C, 1.62 V with R
+  and C high, a few ns before the core starts. Once the core runs, the mean moves up by the 55 mV
+  described above with a time constant of about 15 ns. A smaller resistor would settle faster but
+  droop more, and we have not tried one yet.
 
 ## Benches
 
