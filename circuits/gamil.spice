@@ -12,8 +12,8 @@ xtrim VDDA VSSA vbn bgood TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 tune_i tune_q oip 
 xcore VDDA VSSA vbn gate_i gate_q tune_i tune_q oip oin oqp oqn gamil_core
 
 * BUFFERS
-xbufi VDDA VSSA vbn vcml oip oin IP IN osc_clk gamil_buf
-xbufq VDDA VSSA vbn vcml oqp oqn QP QN clk_dummy gamil_buf
+xbufi VDDA VSSA EN vbn vcml oip oin IP IN osc_clk gamil_buf
+xbufq VDDA VSSA EN vbn vcml oqp oqn QP QN clk_dummy gamil_buf
 
 * REFERENCE SLICER
 xslicer VDDA VSSA vbn REF ref_clk gamil_refslicer
