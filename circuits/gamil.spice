@@ -5,8 +5,12 @@
 * BIAS
 xbias VDDA VSSA EN vbn vinj vcml bgood gamil_bias
 
+* RELEASE
+xrelease VDDA VSSA EN bgood ref_clk run gamil_release
+
 * CORE
-xcore VDDA VSSA EN vbn vinj bgood REF TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 oip oin oqp oqn gamil_core
+* The core's bgood port takes run, so its start kick holds until release.
+xcore VDDA VSSA EN vbn vinj run REF TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 oip oin oqp oqn gamil_core
 
 * BUFFERS
 xbufi VDDA VSSA vbn vcml oip oin IP IN osc_clk gamil_buf
@@ -26,6 +30,7 @@ cwire_vbn vbn VSSA 40f
 cwire_vinj vinj VSSA 8f
 cwire_vcml vcml VSSA 15f
 cwire_bgood bgood VSSA 8f
+cwire_run run VSSA 10f
 cwire_osc osc_clk VSSA 10f
 cwire_ref_clk ref_clk VSSA 10f
 
