@@ -5,10 +5,13 @@
 * BIAS
 xbias VDDA VSSA EN vbn vinj vcml bgood gamil_bias
 
+* RELEASE
+* run holds the core until the second flip-flop on ref_clk, or the timer, releases it.
+xrelease VDDA VSSA EN bgood ref_clk run gamil_release
+
 * CORE
-* run is tied to bgood until the release flip-flops are in place.
 xinject VDDA VSSA vinj REF TEST gate_i gate_q gamil_inject
-xtrim VDDA VSSA vbn bgood TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 tune_i tune_q oip oin oqp oqn gamil_trim
+xtrim VDDA VSSA vbn run TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 tune_i tune_q oip oin oqp oqn gamil_trim
 xcore VDDA VSSA vbn gate_i gate_q tune_i tune_q oip oin oqp oqn gamil_core
 
 * BUFFERS
@@ -29,6 +32,7 @@ cwire_vbn vbn VSSA 40f
 cwire_vinj vinj VSSA 8f
 cwire_vcml vcml VSSA 15f
 cwire_bgood bgood VSSA 8f
+cwire_run run VSSA 10f
 cwire_gate_i gate_i VSSA 4f
 cwire_gate_q gate_q VSSA 4f
 cwire_tune_i tune_i VSSA 8f
