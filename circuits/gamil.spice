@@ -22,21 +22,14 @@ xbufq VDDA VSSA EN vbn vcml oqp oqn QP QN clk_dummy gamil_buf
 xslicer VDDA VSSA vbn REF ref_clk gamil_refslicer
 
 * WIRE ESTIMATES
-* About 0.2 fF per um of minimum metal 2 to 3 plus its fringe, rounded up.
-cwire_oip oip VSSA 6f
-cwire_oin oin VSSA 6f
-cwire_oqp oqp VSSA 6f
-cwire_oqn oqn VSSA 6f
+* About 0.2 fF per um of minimum metal 2 to 3 plus its fringe, rounded up. The core's outputs, gates
+* and tune nets get theirs from the drawn core's extraction.
 cwire_ref REF VSSA 15f
 cwire_vbn vbn VSSA 40f
 cwire_vinj vinj VSSA 8f
 cwire_vcml vcml VSSA 15f
 cwire_bgood bgood VSSA 8f
 cwire_run run VSSA 10f
-cwire_gate_i gate_i VSSA 4f
-cwire_gate_q gate_q VSSA 4f
-cwire_tune_i tune_i VSSA 8f
-cwire_tune_q tune_q VSSA 8f
 cwire_osc osc_clk VSSA 10f
 cwire_ref_clk ref_clk VSSA 10f
 
