@@ -126,9 +126,12 @@ proc res_cell {device} {
     return [generate sky130_fd_pr__res_high_po_$suffix [list w $width l [dict get $parameters l] full_metal 1 guard 1]]
 }
 
+# The top plate's via array is a strip over the west fifth of the plate. Magic's deck puts the plate
+# on a plane of its own, so metal 4 over the whole plate extracts about 38 fF to the metal 3 bottom
+# plate of a 20.6 um cap, which the plate itself shields and the device model already holds.
 proc cap_cell {device} {
     set parameters [dict get $device parameters]
-    return [generate sky130_fd_pr__cap_mim_m3_1 [list w [dict get $parameters w] l [dict get $parameters l]]]
+    return [generate sky130_fd_pr__cap_mim_m3_1 [list w [dict get $parameters w] l [dict get $parameters l] ccov +20]]
 }
 
 # Strips and gate contacts of a MOS cell, from its li-to-m1 contacts.
@@ -437,7 +440,7 @@ proc draw_caps {names left bottom} {
         lassign [dict get $device nodes] top plate
         set capm_left [expr {$ox + $capm_left}]
         set capm_bottom [expr {$oy + $capm_bottom}]
-        riser $top [expr {$capm_left + 400}] [expr {$capm_left + 2000}] $capm_bottom mim_top
+        riser $top [expr {$capm_left + 200}] [expr {$capm_left + 700}] $capm_bottom mim_top
         riser $plate [expr {$capm_left + 2200}] [expr {$capm_left + 3800}] [expr {$oy + $y1}] mim_plate
         set x [expr {$x + $x2 - $x1 + 2 * $spacing}]
     }

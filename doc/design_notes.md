@@ -262,6 +262,24 @@ Note that the pins now sit high in power-down, where the first cut held them low
   described above with a time constant of about 15 ns. A smaller resistor would settle faster but
   droop more, and we have not tried one yet.
 
+## Layout
+
+The core and its injection pair are drawn by `layout/gamil_core.tcl` from the kit's device
+generators, with the sizes read from the core's netlist. Each pair is split into halves placed
+A B B A about its centre, the Q stage is the mirror image of the I stage about the cell's vertical
+axis, every load resistor row has a dummy at each end, and the four integrating plates sit in one row
+above a metal 2 bus.
+
+- **Metal 4 over the plates extracted as capacitance to the bottom plate.** With the generator's
+  default via coverage, the top plate's metal 4 covers the whole plate, and Magic's extraction adds
+  the metal 4 to metal 3 overlap under it (38 fF for one 20.6 um plate extracted alone, 40 fF from
+  each output to VDDA in the drawn core). The plate sits on its own plane in Magic's deck, so the
+  shield that the plate forms between the two metals is not seen, and the device model already holds
+  the plate's capacitance. The via array now covers a strip over the west fifth of each plate
+  (`ccov +20`), which leaves 10 to 14 fF from each output to VDDA. The rest of the extracted load,
+  about 100 fF on each output, comes from the pair routing (24 fF between oip and oin, 16 fF to the
+  stage's tail) and from the bus.
+
 ## Benches
 
 - **Signed I/Q error held to a maximum.** The `iq_phase` bench printed the signed error, so a sample
