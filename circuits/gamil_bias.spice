@@ -143,6 +143,7 @@ XDNN1 done done_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 p
 XDNN2 done en_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDNP1 done done_b done_p VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDNP2 done_p en_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDCAP VDDA done_b sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; done starts low on a supply ramp with EN high
 
 * fast and fast_b are matched two-stage buffers of the latch outputs. fast also stays high
 * while EN is low, which is harmless because bias_p and vbn are then off.
@@ -155,12 +156,18 @@ XFBAP fast_bx done VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 p
 XFBN fast_b fast_bx VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XFBP fast_b fast_bx VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* BIAS-GOOD AT 80%
+* CURRENT AT 80%
 XGP good_sense bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=3.2 L=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 ; 8 uA
 XGN good_sense vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; vbn unit
 XGPRE good_sense en_buf VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; good_sense starts high, so bgood is low with EN low
 XGCAP VDDA good_sense sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; holds good_sense high on a supply ramp
-XGIN bgood good_sense VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum logic
-XGIP bgood good_sense VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* BIAS-GOOD
+* bgood waits for the done latch as well as for the current, because vinj and vcml lag vbn by
+* tens of ns behind their gate loads and reach 5% of final only near the end of the boost.
+XGN1 bgood good_sense VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGN2 bgood done_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGP1 bgood good_sense bgood_p VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGP2 bgood_p done_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends gamil_bias
