@@ -69,8 +69,8 @@ XOFFC vcml en_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=
 * the loads charge fast and the outputs stay put when the copies drop out. The copy gates
 * hang on bias_p only while fast is high, so the copy drains that jump on release kick the
 * isolated boost_bias and leave bias_p alone.
-XBG boost_bias fast bias_p VSSA sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; small, keeps its kick on bias_p low
-XBGD bias_p fast_b bias_p VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; charge dummy
+XBG boost_bias fast bias_p VSSA sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; small, keeps its kick on bias_p low
+XBGD bias_p fast_b bias_p VSSA sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; charge dummy
 XBBOFF boost_bias fast VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, the switches cut the copies first
 
 * The vbn copy runs on its own node, so opening XNBS moves no current. The copy then stops
@@ -93,8 +93,21 @@ XSGN sink_gate sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.
 XSIB inj_sink_top sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=34 L=1 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22 ; also returns the sense current
 XNIS inj_boost_end fast VSSA VSSA sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; opens the divider copy
 XNIU inj_boost_foot fast VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lifts the copy foot so the diode copy stops
-XNID inj_boost_end fast_b inj_boost_end VSSA sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; charge dummy
-XPIBD vinj fast vinj VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; charge dummy
+XNID inj_boost_end fast_b inj_boost_end VSSA sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; charge dummy
+XPIBD vinj fast vinj VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=2 ad=1.74 as=2.61 pd=12.58 ps=18.87 ; charge dummy, half of both XPIBS
+
+* The vinj copy is repeated on the same nodes, 16x in all, because the injection gates and
+* their plates (about 4.5 pF) set the start time.
+XRLRB2 VDDA ml_boost_drain VSSA sky130_fd_pr__res_high_po w=1 l=4.6
+XMLRB2 ml_boost_drain en_buf ml_boost_source VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+XRDTB2 ml_boost_source inj_boost_foot VSSA sky130_fd_pr__res_high_po w=1 l=7.21
+XRDBB2 inj_boost_foot inj_boost_end VSSA sky130_fd_pr__res_high_po w=1 l=7.21
+XPIB2 inj_boost_top boost_bias VDDA VDDA sky130_fd_pr__pfet_01v8 W=64 L=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+XPIBS2 vinj fast_b inj_boost_top VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XDIB2 vinj vinj inj_boost_foot VSSA sky130_fd_pr__nfet_01v8 W=32 L=1 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+XSIS2 inj_boost_foot fast inj_sink_top VSSA sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XSIB2 inj_sink_top sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=32 L=1 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 ; second half, sense current already returned
+XNIS2 inj_boost_end fast VSSA VSSA sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 XPCB cml_boost_top boost_bias VDDA VDDA sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 ; 4x vcml
 XPCBS vcml fast_b cml_boost_top VDDA sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; cuts the copy source on release
