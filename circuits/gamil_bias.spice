@@ -36,10 +36,13 @@ XKICK gate_p kick kick_source VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.
 XKSW kick_source en_buf VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; opens the kick path while EN is low
 
 * VBN OUTPUT
-XPN vbn bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; three PMOS units
-XDN1 vbn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three units, 30 uA hold vbn after boost
+XPN vbn bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=6 ad=3.48 as=4.06 pd=25.74 ps=30.03 ; six PMOS units
+XDN1 vbn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; six units, 60 uA settle vbn within the 50 ns at ss
 XDN2 vbn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDN3 vbn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN4 vbn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN5 vbn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN6 vbn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCVBN vbn VSSA sky130_fd_pr__cap_mim_m3_1 w=19 l=19 ; about 0.75 pF, holds vbn against the kick of the core starting
 XOFFV vbn en_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; EN low pulls vbn to VSSA
 
