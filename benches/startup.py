@@ -21,7 +21,18 @@ START_SHARE = 0.5
 LOW_SHARE = 0.1
 HIGH_SHARE = 0.9
 
-COLUMNS = ["time", "i(vprobe)", "v(xlo.oip)", "v(xlo.oin)", "v(xlo.run)", "v(xlo.bgood)", "v(en)"]
+# The release state (both flip-flops and the timer) must be low by the end of the EN pulse.
+STATE = ["v(xlo.xrelease.first_q)", "v(xlo.xrelease.second_q)", "v(xlo.xrelease.timer)"]
+
+# On a supply ramp run is judged once the supply is past half its final value.
+RAMP_SHARE = 0.5
+
+# Bias outputs that must be within 5% of final when run rises; final is their mean over the
+# last 20 ns before the EN pulse.
+OUTPUTS = ["v(xlo.vbn)", "v(xlo.vinj)", "v(xlo.vcml)"]
+FINAL_SPAN = 20e-9
+
+COLUMNS = ["time", "i(vprobe)", "v(xlo.oip)", "v(xlo.oin)", "v(xlo.run)", "v(xlo.bgood)", "v(en)"] + STATE + OUTPUTS
 
 
 def load(name):
@@ -52,15 +63,19 @@ def bias_settle(table, origin):
 
 
 def core_start(table, origin):
+    """First fall of the differential output through half its final swing after origin.
+
+    The held core sits latched with IP high, so its first transition after release is a fall.
+    """
     time = table["time"]
     difference = [p - n for p, n in zip(table["v(xlo.oip)"], table["v(xlo.oin)"])]
     tail = [value for moment, value in zip(time, difference) if moment > time[-1] - 50e-9]
     swing = max(tail)
     if swing < 0.05:
         raise measure.MeasureError(f"core not oscillating ({swing:.3f} V)")
-    edges = measure.crossings(time, difference, START_SHARE * swing, "rise", origin)
+    edges = measure.crossings(time, difference, -START_SHARE * swing, "fall", origin)
     if not edges:
-        raise measure.MeasureError("core output never reached half swing")
+        raise measure.MeasureError("core output never fell through half swing after release")
     return edges[0] - origin
 
 
@@ -99,6 +114,40 @@ def held_through_pulse(table, level):
         raise measure.MeasureError(f"run stays at {lowest:.3f} V through the EN pulse")
 
 
+def bias_error(table, moment, end):
+    """Largest error of a bias output at moment against its mean just before end, in %, signed."""
+    final = window(table, end - FINAL_SPAN, end)
+    worst = 0.0
+    for name in OUTPUTS:
+        target = sum(final[name]) / len(final[name])
+        now = next(value for time, value in zip(table["time"], table[name]) if time >= moment)
+        error = 100 * (now - target) / target
+        print(f"startup: {name} at release {now:.4f} V against {target:.4f} V ({error:+.2f}%)", file=sys.stderr)
+        if abs(error) > abs(worst):
+            worst = error
+    return worst
+
+
+def pulse_state(table, level):
+    """Highest of the flip-flop outputs and the timer at the end of the EN pulse, in % of supply."""
+    end = window(table, PULSE_END - 0.2e-9, PULSE_END)
+    return 100 * max(max(end[name]) for name in STATE) / level
+
+
+def held_on_ramp(table, ramp_level):
+    """Highest run over the supply during a ramp, from half supply until bgood first rises, in %."""
+    time = table["time"]
+    supply_now = table["v(en)"]
+    good = measure.crossings(time, table["v(xlo.bgood)"], 0.5 * ramp_level, "rise", 0.0)
+    if not good:
+        raise measure.MeasureError("bgood never rose on the supply ramp")
+    shares = [run / supply for moment, run, supply in zip(time, table["v(xlo.run)"], supply_now)
+              if supply > RAMP_SHARE * ramp_level and moment < good[0]]
+    if not shares:
+        raise measure.MeasureError("bgood rose before the supply reached half its final value")
+    return 100 * max(shares)
+
+
 def main():
     whole = load("startup_en.txt")
     edge = window(whole, 0.0, PULSE_START)
@@ -117,24 +166,31 @@ def main():
     measure.emit("pulse_settle_ns", after_restart * 1e9)
     measure.emit("settle_ns", measure.worst([after_enable, after_ramp, after_restart], "max") * 1e9)
 
-    start = core_start(edge, EN_TIME)
-    shift = abs(core_start(tight, EN_TIME) - start)
-    measure.emit("core_start_ns", start * 1e9)
-    measure.emit("start_shift_ns", shift * 1e9)
-
     released = release(edge, EN_TIME, level)
     measure.emit("release_ns", (released - EN_TIME) * 1e9)
     measure.emit("bgood_to_run_ns", (released - bias_good(edge, EN_TIME, released, level)) * 1e9)
     measure.emit("run_rise_ps", rise_time(edge, released, level) * 1e12)
+    enable_error = bias_error(whole, released, PULSE_START)
+
+    start = core_start(edge, released)
+    tight_released = release(tight, EN_TIME, level)
+    shift = abs(tight_released + core_start(tight, tight_released) - released - start)
+    measure.emit("core_start_ns", (released + start - EN_TIME) * 1e9)
+    measure.emit("release_to_start_ns", start * 1e9)
+    measure.emit("start_shift_ns", shift * 1e9)
 
     again = release(after_pulse, PULSE_END, level)
     measure.emit("pulse_release_ns", (again - PULSE_END) * 1e9)
     measure.emit("pulse_bgood_to_run_ns", (again - bias_good(after_pulse, PULSE_END, again, level)) * 1e9)
+    measure.emit("pulse_state_pct", pulse_state(whole, level))
+    pulse_error = bias_error(whole, again, whole["time"][-1])
+    measure.emit("release_bias_error_pct", measure.worst([abs(enable_error), abs(pulse_error)], "max"))
 
     # EN follows the supply from the start of the ramp, so the ramp case counts from there.
     free = release(ramp, 0.0, ramp_level)
     measure.emit("ramp_release_ns", free * 1e9)
     measure.emit("ramp_bgood_to_run_ns", (free - bias_good(ramp, 0.0, free, ramp_level)) * 1e9)
+    measure.emit("ramp_held_run_pct", held_on_ramp(ramp, ramp_level))
 
 
 if __name__ == "__main__":
