@@ -8,25 +8,21 @@ XEBN en_buf en_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd
 XEBP en_buf en_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BETA MULTIPLIER
-* The loop runs at 40 uA a branch on large devices, because its operating point sets every
-* current in the macro and the PMOS pair's mismatch reaches that current about 2.3 times.
-XM1 gate_n gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16 ; 32 um2 against the pair, 1.4% current sigma
-XM2A gate_p gate_n degen VSSA sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16 ; K = 4
-XM2B gate_p gate_n degen VSSA sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
-XM2C gate_p gate_n degen VSSA sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
-XM2D gate_p gate_n degen VSSA sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
-XRB1 degen VSSA VSSA sky130_fd_pr__res_high_po w=1 l=24 ; four of 8.7 kOhm
-XRB2 degen VSSA VSSA sky130_fd_pr__res_high_po w=1 l=24
-XRB3 degen VSSA VSSA sky130_fd_pr__res_high_po w=1 l=24
-XRB4 degen VSSA VSSA sky130_fd_pr__res_high_po w=1 l=24
-XM3 gate_p gate_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=64 L=2 nf=8 ad=9.28 as=11.6 pd=34.32 ps=42.9 ; 128 um2 each, 1.6% current sigma
-XM4 gate_n gate_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=64 L=2 nf=8 ad=9.28 as=11.6 pd=34.32 ps=42.9
-XOFFN gate_n en_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; EN low pulls the loop off
-XOFFP gate_p en_buf VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long PMOS, leaks nA hot when off
+XM1 gate_n gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one vbn unit at 10 uA
+XM2A gate_p gate_n degen VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; K = 4
+XM2B gate_p gate_n degen VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2C gate_p gate_n degen VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2D gate_p gate_n degen VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRB degen VSSA VSSA sky130_fd_pr__res_high_po w=1 l=25.45 ; 8.7 kOhm sets 10 uA at tt
+XM3 gate_p gate_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PMOS unit, 10 uA
+XM4 gate_n gate_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOFFN gate_n en_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; EN low pulls the loop off
+XOFFP gate_p en_buf VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long PMOS, leaks nA hot when off
 
 * PMOS BIAS LINE
 * Every PMOS mirror hangs on bias_p rather than gate_p, which keeps the loop nodes light and fast.
-XBN1 bias_p gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one finger of XM1, 20 uA into XBP
+XBN1 bias_p gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two units, 20 uA into XBP
+XBN2 bias_p gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBP bias_p bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; two PMOS units, 20 uA
 XOFFBP bias_p en_buf VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; EN low parks bias_p at VDDA
 
@@ -36,8 +32,8 @@ XOFFBP bias_p en_buf VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29
 XKPRE kick en_buf VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; arms kick while EN is low
 XKCAP VDDA kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 30 fF, arms kick on a supply ramp
 XKCLR kick gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, holds the kick until the loop is well up
-XKICK gate_p kick kick_source VSSA sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 ; pulls gate_p hard enough to start within a few ns
-XKSW kick_source en_buf VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; opens the kick path while EN is low
+XKICK gate_p kick kick_source VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pulls gate_p hard enough to start within a few ns
+XKSW kick_source en_buf VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; opens the kick path while EN is low
 
 * VBN OUTPUT
 XPN vbn bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=6 ad=3.48 as=4.06 pd=25.74 ps=30.03 ; six PMOS units
