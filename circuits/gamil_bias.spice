@@ -8,22 +8,30 @@ XEBN en_buf en_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd
 XEBP en_buf en_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BETA MULTIPLIER
-XM1 gate_n gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one vbn unit at 10 uA
-XM2A gate_p gate_n degen VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; K = 4
-XM2B gate_p gate_n degen VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2C gate_p gate_n degen VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2D gate_p gate_n degen VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRB degen VSSA VSSA sky130_fd_pr__res_high_po w=1 l=25.45 ; 8.7 kOhm sets 10 uA at tt
-XM3 gate_p gate_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PMOS unit, 10 uA
-XM4 gate_n gate_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOFFN gate_n en_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; EN low pulls the loop off
-XOFFP gate_p en_buf VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long PMOS, leaks nA hot when off
+* The loop runs at 160 uA a branch, sixteen vbn units, because its operating point sets every
+* current in the macro. The PMOS pair's mismatch reaches that current about 2.3 times, and the
+* pair's gates must still charge within a few ns.
+XM1 gate_n gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74 ; 32 um2, 1.4% current sigma with the pair below
+XM2A gate_p gate_n degen VSSA sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74 ; K = 4
+XM2B gate_p gate_n degen VSSA sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74
+XM2C gate_p gate_n degen VSSA sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74
+XM2D gate_p gate_n degen VSSA sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74
+XRB1 degen VSSA VSSA sky130_fd_pr__res_high_po w=4 l=23 ; four of 2.2 kOhm
+XRB2 degen VSSA VSSA sky130_fd_pr__res_high_po w=4 l=23
+XRB3 degen VSSA VSSA sky130_fd_pr__res_high_po w=4 l=23
+XRB4 degen VSSA VSSA sky130_fd_pr__res_high_po w=4 l=23
+XM3 gate_p gate_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=192 L=1 nf=24 ad=27.84 as=30.16 pd=103 ps=111.5 ; 192 um2 each, 1.4% current sigma for the pair
+XM4 gate_n gate_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=192 L=1 nf=24 ad=27.84 as=30.16 pd=103 ps=111.5
+XOFFN gate_n en_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; EN low pulls the loop off
+XOFFP gate_p en_buf VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 ; long PMOS, leaks nA hot when off
 
 * PMOS BIAS LINE
 * Every PMOS mirror hangs on bias_p rather than gate_p, which keeps the loop nodes light and fast.
-XBN1 bias_p gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two units, 20 uA into XBP
+XBN1 bias_p gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four units, 40 uA into XBP
 XBN2 bias_p gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBP bias_p bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; two PMOS units, 20 uA
+XBN3 bias_p gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBN4 bias_p gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBP bias_p bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74 ; four PMOS units, 40 uA
 XOFFBP bias_p en_buf VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; EN low parks bias_p at VDDA
 
 * START-UP
@@ -32,11 +40,23 @@ XOFFBP bias_p en_buf VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29
 XKPRE kick en_buf VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; arms kick while EN is low
 XKCAP VDDA kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 30 fF, arms kick on a supply ramp
 XKCLR kick gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, holds the kick until the loop is well up
-XKICK gate_p kick kick_source VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pulls gate_p hard enough to start within a few ns
-XKSW kick_source en_buf VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; opens the kick path while EN is low
+XKICK gate_p kick kick_source VSSA sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74 ; pulls gate_p hard enough to start within a few ns
+XKSW kick_source en_buf VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 ; opens the kick path while EN is low
 
 * VBN OUTPUT
-XPN vbn bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=6 ad=3.48 as=4.06 pd=25.74 ps=30.03 ; six PMOS units
+* vbn has its own PMOS line of L=1 um units (W=8 um at 10 uA), which holds the mirror between
+* the loop and the core tails to 1.1% current sigma. The L=0.5 um units on bias_p give 2.5%.
+XBNV1 vbn_line gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; eight units, 80 uA
+XBNV2 vbn_line gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBNV3 vbn_line gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBNV4 vbn_line gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBNV5 vbn_line gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBNV6 vbn_line gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBNV7 vbn_line gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBNV8 vbn_line gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBPV vbn_line vbn_line VDDA VDDA sky130_fd_pr__pfet_01v8 W=64 L=1 nf=8 ad=9.28 as=11.6 pd=34.32 ps=42.9 ; eight long PMOS units
+XOFFVP vbn_line en_buf VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; EN low parks vbn_line at VDDA
+XPN vbn vbn_line VDDA VDDA sky130_fd_pr__pfet_01v8 W=48 L=1 nf=6 ad=6.96 as=9.28 pd=25.74 ps=34.32 ; six long PMOS units, 60 uA
 XDN1 vbn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; six units, 60 uA settle vbn within the 50 ns at ss
 XDN2 vbn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDN3 vbn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
