@@ -24,8 +24,9 @@ HIGH_SHARE = 0.9
 # The release state (both flip-flops and the timer) must be low by the end of the EN pulse.
 STATE = ["v(xlo.xrelease.first_q)", "v(xlo.xrelease.second_q)", "v(xlo.xrelease.timer)"]
 
-# On a supply ramp run is judged once the supply is past half its final value.
-RAMP_SHARE = 0.5
+# On a supply ramp run is judged once the supply is past 75% of its final value. Below about 60%
+# at ss_n40C_1v62 no gate switches, and every node floats at a leakage divider.
+RAMP_SHARE = 0.75
 
 # Bias outputs that must be within 5% of final when run rises; final is their mean over the
 # last 20 ns before the EN pulse.
@@ -135,7 +136,7 @@ def pulse_state(table, level):
 
 
 def held_on_ramp(table, ramp_level):
-    """Highest run over the supply during a ramp, from half supply until bgood first rises, in %."""
+    """Highest run over the supply during a ramp, from RAMP_SHARE until bgood first rises, in %."""
     time = table["time"]
     supply_now = table["v(en)"]
     good = measure.crossings(time, table["v(xlo.bgood)"], 0.5 * ramp_level, "rise", 0.0)
@@ -144,7 +145,7 @@ def held_on_ramp(table, ramp_level):
     shares = [run / supply for moment, run, supply in zip(time, table["v(xlo.run)"], supply_now)
               if supply > RAMP_SHARE * ramp_level and moment < good[0]]
     if not shares:
-        raise measure.MeasureError("bgood rose before the supply reached half its final value")
+        raise measure.MeasureError("bgood rose before the supply reached RAMP_SHARE of its final value")
     return 100 * max(shares)
 
 
