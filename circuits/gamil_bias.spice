@@ -74,10 +74,11 @@ XRLR VDDA ml_drain VSSA sky130_fd_pr__res_high_po w=1 l=44.94 ; 15 kOhm, RL scal
 XMLR ml_drain en_buf ml_source VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ML at 20 uA/um
 XRDT ml_source inj_foot VSSA sky130_fd_pr__res_high_po w=1 l=65.85 ; 21.8 kOhm each, 20 uA in ML at tt
 XRDB inj_foot VSSA VSSA sky130_fd_pr__res_high_po w=1 l=65.85
-XPI vinj bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; two PMOS units
-XDI vinj vinj inj_foot VSSA sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; 5 uA/um like the injection pair
-XSI1 inj_foot vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two units return the 20 uA diode current
+XPI vinj bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=3 ad=2.32 as=2.32 pd=9.16 ps=9.16 ; three PMOS units, 3% current sigma against XBP
+XDI vinj vinj inj_foot VSSA sky130_fd_pr__nfet_01v8 W=6 L=1 nf=3 ad=1.16 as=1.16 pd=5.16 ps=5.16 ; 5 uA/um like the injection pair
+XSI1 inj_foot vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three units return the 30 uA diode current
 XSI2 inj_foot vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI3 inj_foot vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOFFI vinj en_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; EN low pulls vinj to VSSA
 
 * VCML REPLICA
@@ -107,9 +108,9 @@ XRLRB VDDA ml_boost_drain VSSA sky130_fd_pr__res_high_po w=1 l=4.6 ; 8x vinj
 XMLRB ml_boost_drain en_buf ml_boost_source VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 ; 8x ML, fingers of 1 um like XMLR
 XRDTB ml_boost_source inj_boost_foot VSSA sky130_fd_pr__res_high_po w=1 l=7.21 ; 2.7 kOhm each, 8x divider current
 XRDBB inj_boost_foot inj_boost_end VSSA sky130_fd_pr__res_high_po w=1 l=7.21
-XPIB inj_boost_top boost_bias VDDA VDDA sky130_fd_pr__pfet_01v8 W=64 L=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; 8x XPI, 160 uA
+XPIB inj_boost_top boost_bias VDDA VDDA sky130_fd_pr__pfet_01v8 W=64 L=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; sixteen PMOS units, 160 uA
 XPIBS vinj fast_b inj_boost_top VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; cuts the copy source on release
-XDIB vinj vinj inj_boost_foot VSSA sky130_fd_pr__nfet_01v8 W=32 L=1 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 ; 8x XDI
+XDIB vinj vinj inj_boost_foot VSSA sky130_fd_pr__nfet_01v8 W=32 L=1 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 ; 5 uA/um like XDI
 XSIS inj_boost_foot fast inj_sink_top VSSA sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; cuts the sink on its drain side
 XSGP sink_gate boost_bias VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one PMOS unit
 XSGN sink_gate sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; keeps the sink off vbn
