@@ -82,10 +82,12 @@ XSI3 inj_foot vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4
 XOFFI vinj en_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; EN low pulls vinj to VSSA
 
 * VCML REPLICA
-XPC vcml bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=2 ad=1.74 as=2.61 pd=12.58 ps=18.87 ; three PMOS units, stiff against the buffers starting
-XDC vcml vcml cml_foot VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; 7.5 uA/um like the CML pair
-XRC1 cml_foot VSSA VSSA sky130_fd_pr__res_high_po w=1 l=72.7 ; 12 kOhm in two, common source near 0.35 V at tt
+XPC vcml bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=6 ad=3.48 as=4.64 pd=13.74 ps=18.32 ; six PMOS units, stiff against the buffers starting
+XDC vcml vcml cml_foot VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74 ; 7.5 uA/um like the CML pair
+XRC1 cml_foot VSSA VSSA sky130_fd_pr__res_high_po w=1 l=72.7 ; 6 kOhm in four, common source near 0.35 V at tt
 XRC2 cml_foot VSSA VSSA sky130_fd_pr__res_high_po w=1 l=72.7
+XRC3 cml_foot VSSA VSSA sky130_fd_pr__res_high_po w=1 l=72.7
+XRC4 cml_foot VSSA VSSA sky130_fd_pr__res_high_po w=1 l=72.7
 XOFFC vcml en_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; EN low pulls vcml to VSSA
 
 * BOOST COPIES
@@ -133,9 +135,9 @@ XSIS2 inj_boost_foot fast inj_sink_top VSSA sky130_fd_pr__nfet_01v8 W=20 L=0.15 
 XSIB2 inj_sink_top sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=32 L=1 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 ; second half, sense current already returned
 XNIS2 inj_boost_end fast VSSA VSSA sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
-XPCB cml_boost_top boost_bias VDDA VDDA sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 ; 4x vcml
+XPCB cml_boost_top boost_bias VDDA VDDA sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 ; twelve PMOS units
 XPCBS vcml fast_b cml_boost_top VDDA sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; cuts the copy source on release
-XDCB vcml vcml cml_boost_foot VSSA sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 ; 4x XDC
+XDCB vcml vcml cml_boost_foot VSSA sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 ;  7.5 uA/um like XDC
 XRCB cml_boost_foot cml_boost_end VSSA sky130_fd_pr__res_high_po w=1 l=6.82 ; 2.67 kOhm with the switch, carries the sense current too
 XNCS cml_boost_end fast VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; opens the copy foot
 XNCU cml_boost_foot fast VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lifts the copy foot so the diode copy stops
