@@ -84,10 +84,10 @@ XOFFI vinj en_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=
 * VCML REPLICA
 XPC vcml bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=6 ad=3.48 as=4.64 pd=13.74 ps=18.32 ; six PMOS units, stiff against the buffers starting
 XDC vcml vcml cml_foot VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74 ; 7.5 uA/um like the CML pair
-XRC1 cml_foot VSSA VSSA sky130_fd_pr__res_high_po w=1 l=72.7 ; 6 kOhm in four, common source near 0.35 V at tt
-XRC2 cml_foot VSSA VSSA sky130_fd_pr__res_high_po w=1 l=72.7
-XRC3 cml_foot VSSA VSSA sky130_fd_pr__res_high_po w=1 l=72.7
-XRC4 cml_foot VSSA VSSA sky130_fd_pr__res_high_po w=1 l=72.7
+XRC1 cml_foot VSSA VSSA sky130_fd_pr__res_high_po w=1 l=68.3 ; 5.6 kOhm in four, common source near 0.34 V at tt
+XRC2 cml_foot VSSA VSSA sky130_fd_pr__res_high_po w=1 l=68.3
+XRC3 cml_foot VSSA VSSA sky130_fd_pr__res_high_po w=1 l=68.3
+XRC4 cml_foot VSSA VSSA sky130_fd_pr__res_high_po w=1 l=68.3
 XOFFC vcml en_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; EN low pulls vcml to VSSA
 
 * BOOST COPIES

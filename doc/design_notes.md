@@ -136,6 +136,58 @@ the corner ratio by about 6%, which the MOS share then has to give back.
 
 ## Bias and reference slicer
 
+The bias is a constant-gm loop (a beta multiplier with K = 4 on a `res_high_po` resistor) that
+runs at 160 uA a branch. Its NMOS gate line feeds two PMOS lines. `vbn_line` (L=1 um units) feeds
+the vbn diodes, six of the core's W=2 um, L=1 um tail units at 60 uA. `bias_p` (L=0.5 um units of
+10 uA) feeds the vinj and vcml replicas and the current sense of bias-good. Copies of the three
+outputs at 8 to 16 times their current charge the loads from EN until each output is close, and a
+done latch then drops them out.
+
+| output | set by | use |
+|---|---|---|
+| vbn | six tail units, 60 uA at tt | core, DAC, buffer and slicer tails |
+| vinj | three PMOS units into the ML replica, 30 uA | injection gate bias |
+| vcml | six PMOS units into the CML replica, 60 uA | CML common source |
+| bgood | done latch and a vbn unit above 80% of final | release cell |
+
+Bias-good rises only when the done latch is set, which needs the minimum boost time and both
+output senses, and when a vbn unit carries 80% of its final current. The `startup` bench prints
+the worst error of vbn, vinj and vcml against their final values at the instant `run` rises
+(`release_bias_error_pct`, at most 5%), after the EN edge and after a 5 ns EN pulse.
+
+| corner | settle_ns | release after EN, ns | bias error at release | vbn unit, uA |
+|---|---|---|---|---|
+| tt_25C_1v80 | {tt_settle} | {tt_release} | {tt_error}% | 11.07 |
+| ss_n40C_1v62 | 44.3 | 81.1 | 0.92% | 6.35 |
+| ff_85C_1v98 | 28.3 | 34.6 | 2.76% | 18.08 |
+
+The first three columns come from the `startup` bench (schematic, no mismatch), the last from the
+bias alone in a scratch deck.
+
+### Matching
+
+The current of every vbn unit follows the loop through three mirrors, so each device that sets a
+current gets the area for a total sigma of 3% or less with the kit's coefficients (3.36 mV um for
+nfet_01v8, 5.86 mV um for pfet_01v8). The table gives each group's share of the vbn unit current
+sigma, from its vbn shift for a 1 mV gate offset in a scratch deck of the bias alone at tt, times
+its threshold sigma.
+
+{contrib}
+
+A scratch run of the bias alone at tt with 30 mismatch samples (seeds 1 to 30, schematic) gives a
+sigma of {mc_sigma}% for the mean current of sixteen tail units on vbn (so the probes' own mismatch adds
+only about 0.5%), 3.1 mV on vbn, 21 mV (1.7%) on vinj and 20 mV (1.7%) on vcml. The same run on the
+first cut gave 14.9% for a single unit. The vinj and vcml branches hold 3.0% current sigma against `bias_p`.
+
+The boost copies, their latch and the timer stay. A plain mirror tree has to charge about 3 pF on
+vbn and 4.5 pF on vinj within the 50 ns at ss, where the unit current is 0.6 times typical. That
+takes about 160 uA and 270 uA of standing current at ss, roughly 0.7 mA more at typical than the
+copies cost, against 0.8 mA left in the 3 mA budget. This is an estimate, and a plain tree was
+not simulated. Because they stay, the `startup` bench also runs under 30 mismatch samples at
+ss_n40C_1v62 and ff_85C_1v98 (row `startup_mismatch`).
+
+### Failures
+
 - **Beta multiplier stuck at low current.** The first start-up kick fed gate_n, where M1 absorbed it.
   The kick now pulls gate_p to VSSA and is cleared by gate_n once the loop runs.
 - **Slow, overshooting start (about 50 ns).** The mirror gates loaded gate_p. Every PMOS mirror now hangs
@@ -180,11 +232,85 @@ the corner ratio by about 6%, which the MOS share then has to give back.
   `startup` bench gives 22.4 ns at typical, 44.4 ns at ss (peak 3.54% after the core starts) and 17.2 ns
   at ff.
 - **Bias mismatch can stop the core from starting.** In the `iq_phase` bench (schematic, 30 mismatch
-  samples at typical) one sample did not oscillate within the 450 ns run: its vbn was 0.753 V against
-  0.813 V nominal and its vcml 1.03 V against 1.33 V, so the core and buffer tails ran far below their
-  design current. The constant-gm loop has a mismatch-sensitive operating point through its resistor
-  and the K ratio of its pair. Not fixed yet. The fix is larger devices in the loop and a start
-  detector that checks the current, not only the voltage, before bias-good rises.
+  samples at typical) one sample of the first cut did not oscillate within the 450 ns run: its vbn was
+  0.753 V against 0.813 V nominal and its vcml 1.03 V against 1.33 V. The loop then had 2 um2
+  devices, and its PMOS pair's mismatch reaches the current about 2.3 times, which gave about 15%
+  current sigma. The matching section above has the fix. The `iq_phase` bench was not rerun.
+- **Bias-good before the injection bias was up.** Bias-good first followed the vbn current alone. In
+  a scratch copy of the `startup` deck at typical (schematic), vinj was 31% below final and the
+  trim LSB line 31% below when bias-good rose 27.8 ns after EN, and vinj reached 5% of final only
+  62 ns after EN, because about 4.5 pF of injection gates and plates sit behind the 2 kOhm gate
+  resistors. Bias-good now also waits for the done latch. With the 8x vinj copy that put the release
+  129 ns after EN at ss, so the vinj copy was repeated to 16x on the same nodes, which keeps its
+  target, and the copy gate switch was widened to 1.68 um so the larger gate line still follows
+  `bias_p`. A copy scaled to 24x with wider resistors converged 5% above the main replica and
+  slowed `bias_p`, and was dropped.
+- **vbn slow after a short EN pulse at ss.** With bias-good on the done latch the `startup` bench
+  gave 52.0 ns after the 5 ns EN pulse at ss_n40C_1v62. The vbn copy switch (NMOS, gate at VDDA)
+  is nearly off with vbn near 0.78 V at -40 C and 1.62 V, so the last part of vbn follows the main
+  branch alone. A switch twice as wide settled in 43 ns but kicked vbn by 4.7% of the unit current
+  at drop-out, against 1.8%, and was dropped. Six vbn units instead of three halve the main branch
+  time constant (44.7 ns in a scratch copy of the deck).
+- **vcml kicked at drop-out.** When the copies drop out vcml jumps by about 0.16 V for a few ns and
+  then sits 2 to 4% above its running value until the buffers start, which pulls it 5 to 6% low
+  for about 40 ns. At ff_85C_1v98 the release after the EN pulse came 3.6 ns after bias-good with
+  vcml 4.96% high. A half-size charge dummy on the copy switch (10 um instead of 3 um) and a weaker
+  foot lift left the jump unchanged. The vcml replica now carries six PMOS units instead of 1.5,
+  which gives 2.76% at ff in the `startup` bench. The dip when the buffers start remains.
+- **First matching attempt too slow.** A loop at 40 uA a branch on L=2 um devices (32 um2 NMOS,
+  128 um2 PMOS) gave 3.2% current sigma but started slowly at ss: the kick held gate_p low for
+  about 20 ns, the probe current overshot to 93% above final and settled 76 ns after EN. Speed
+  goes as current over gate area, so the loop now runs at 160 uA on L=1 um devices. That costs
+  about 0.5 mA of standing current at typical (the bias alone draws 0.65 mA against 0.13 mA).
+- **Power-down current read backwards.** The `powerdown` bench read 0.197 uA at typical and 0.015 uA
+  at ff, 85 C, and after the buffer change 0.010 uA at typical and 0.0095 uA at ss, -40 C, where
+  leakage is far lower. Starting from a supply ramp, floating nodes in the slicer and the DAC (for
+  example the slicer tails and the DAC nodes near 1.4 V) were still drifting by about 12 mV/us after
+  3 us, and their charging current set the reading. The bench now holds the supply at VDD from time
+  zero, so the transient starts from the powered-down operating point, and it prints the mean
+  current in the second and third microsecond and their difference (`idd_drift_ua`, row
+  `powerdown_settled`, within 0.1 uA).
+
+  | corner | idd_ua | idd_drift_ua |
+  |---|---|---|
+  | tt_25C_1v80 | {pd_tt} | {pd_tt_d} |
+  | ss_n40C_1v62 | {pd_ss} | {pd_ss_d} |
+  | ff_85C_1v98 | {pd_ff} | {pd_ff_d} |
+
+  The readings of about 1 nA at tt and ss are ngspice's gmin conductances, not leakage.
+
+### Release
+
+`gamil_release` holds the core until bias-good has passed two flip-flops clocked by `ref_clk`, or
+until a timer runs out when no reference comes. The flip-flops and the timer are cleared
+asynchronously by EN low or bias-good low, so a short EN pulse or a power-up with EN high starts
+from a held core. The input of `xedge` picks the `ref_clk` edge.
+
+| state | run | core |
+|---|---|---|
+| EN low or bgood low | low | held latched, DAC current in the dummy drain |
+| bgood high, two `ref_clk` edges | high | released on the second edge |
+| bgood high, no `ref_clk` | high about 30 ns after bgood | released by the timer |
+
+The `startup` bench (schematic, no mismatch) prints:
+
+| figure | tt_25C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | row |
+|---|---|---|---|---|
+| release after EN, ns | {tt_release} | 81.1 | 34.6 | |
+| bgood to run, ns | {tt_b2r} | 5.27 | 3.67 | |
+| run rise 10-90%, ps | {tt_rise} | 82.0 | 76.7 | `release_edge`, at most 100 |
+| release to first core transition, ns | {tt_r2s} | 2.37 | 1.34 | |
+| release after the 5 ns EN pulse, ns | {tt_prel} | 63.5 | 32.0 | |
+| flip-flops and timer at the pulse end, % of VDDA | {tt_pstate} | 0.030 | 0.031 | `release_clear`, at most 10 |
+| run on the 1 us ramp before bgood, % of VDDA | {tt_ramp} | 0.0005 | 0.0006 | `release_held_on_ramp`, at most 10 |
+| bgood to run with no reference (timer), ns | {tt_timer} | 40.2 | 24.5 | `release_timer`, 20 to 50 |
+
+On the ramp, run is judged once the supply passes 75% of its final value. Below about 60% at ss no
+gate switches and every node sits at a leakage divider, and run read up to 29% of the supply there.
+
+- **Core start read from the held state.** The held core sits latched with IP high, so the bench's
+  first rise of the differential output through half swing came before release. The bench now
+  times the first fall after `run` rises.
 
 ## Buffers
 
