@@ -16,11 +16,11 @@ XM2A gate_p gate_n degen VSSA sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4 ad=4.64 as=6
 XM2B gate_p gate_n degen VSSA sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74
 XM2C gate_p gate_n degen VSSA sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74
 XM2D gate_p gate_n degen VSSA sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74
-XRB1 degen VSSA VSSA sky130_fd_pr__res_high_po w=4 l=23 ; four of 2.2 kOhm
+XRB1 degen VSSA VSSA sky130_fd_pr__res_high_po w=4 l=23 ; four of about 2 kOhm, 160 uA at tt
 XRB2 degen VSSA VSSA sky130_fd_pr__res_high_po w=4 l=23
 XRB3 degen VSSA VSSA sky130_fd_pr__res_high_po w=4 l=23
 XRB4 degen VSSA VSSA sky130_fd_pr__res_high_po w=4 l=23
-XM3 gate_p gate_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=192 L=1 nf=24 ad=27.84 as=30.16 pd=103 ps=111.5 ; 192 um2 each, 1.4% current sigma for the pair
+XM3 gate_p gate_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=192 L=1 nf=24 ad=27.84 as=30.16 pd=103 ps=111.5 ; 192 um2 each, 1.6% current sigma for the pair
 XM4 gate_n gate_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=192 L=1 nf=24 ad=27.84 as=30.16 pd=103 ps=111.5
 XOFFN gate_n en_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; EN low pulls the loop off
 XOFFP gate_p en_buf VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 ; long PMOS, leaks nA hot when off
@@ -45,7 +45,7 @@ XKSW kick_source en_buf VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.1
 
 * VBN OUTPUT
 * vbn has its own PMOS line of L=1 um units (W=8 um at 10 uA), which holds the mirror between
-* the loop and the core tails to 1.1% current sigma. The L=0.5 um units on bias_p give 2.5%.
+* the loop and the core tails to 1.3% current sigma. The L=0.5 um units on bias_p give 2.5%.
 XBNV1 vbn_line gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; eight units, 80 uA
 XBNV2 vbn_line gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBNV3 vbn_line gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -57,7 +57,7 @@ XBNV8 vbn_line gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 
 XBPV vbn_line vbn_line VDDA VDDA sky130_fd_pr__pfet_01v8 W=64 L=1 nf=8 ad=9.28 as=11.6 pd=34.32 ps=42.9 ; eight long PMOS units
 XOFFVP vbn_line en_buf VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; EN low parks vbn_line at VDDA
 XPN vbn vbn_line VDDA VDDA sky130_fd_pr__pfet_01v8 W=48 L=1 nf=6 ad=6.96 as=9.28 pd=25.74 ps=34.32 ; six long PMOS units, 60 uA
-XDN1 vbn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; six units, 60 uA settle vbn within the 50 ns at ss
+XDN1 vbn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; six units, 60 uA settle vbn within 50 ns at ss
 XDN2 vbn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDN3 vbn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDN4 vbn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -91,8 +91,8 @@ XRC4 cml_foot VSSA VSSA sky130_fd_pr__res_high_po w=1 l=68.3
 XOFFC vcml en_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; EN low pulls vcml to VSSA
 
 * BOOST COPIES
-* Eight-times copies of the three outputs run from enable until the outputs are close, so
-* the loads charge fast and the outputs stay put when the copies drop out. The copy gates
+* Copies of the three outputs (24, 32 and 12 PMOS units) run from enable until the outputs are
+* close, so the loads charge fast and the outputs stay put when the copies drop out. The copy gates
 * hang on bias_p only while fast is high, so the copy drains that jump on release kick the
 * isolated boost_bias and leave bias_p alone.
 XBG boost_bias fast bias_p VSSA sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; small, keeps its kick on bias_p low
@@ -101,12 +101,12 @@ XBBOFF boost_bias fast VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as
 
 * The vbn copy runs on its own node, so opening XNBS moves no current. The copy then stops
 * as boost_bias drifts up to VDDA.
-XPNB vbn_copy boost_bias VDDA VDDA sky130_fd_pr__pfet_01v8 W=96 L=0.5 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54 ; 8x vbn
+XPNB vbn_copy boost_bias VDDA VDDA sky130_fd_pr__pfet_01v8 W=96 L=0.5 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54 ; 24 PMOS units
 XDNB vbn_copy vbn_copy VSSA VSSA sky130_fd_pr__nfet_01v8 W=48 L=1 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54 ; 24 units at 240 uA, same density as vbn
 XNBS vbn fast vbn_copy VSSA sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; small, its charge on release moves vbn by about 2%
 XNBD vbn fast_b vbn VSSA sky130_fd_pr__nfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; charge dummy, half of XNBS
 
-XRLRB VDDA ml_boost_drain VSSA sky130_fd_pr__res_high_po w=1 l=4.6 ; 8x vinj
+XRLRB VDDA ml_boost_drain VSSA sky130_fd_pr__res_high_po w=1 l=4.6 ; 8x the ML replica, repeated below
 XMLRB ml_boost_drain en_buf ml_boost_source VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 ; 8x ML, fingers of 1 um like XMLR
 XRDTB ml_boost_source inj_boost_foot VSSA sky130_fd_pr__res_high_po w=1 l=7.21 ; 2.7 kOhm each, 8x divider current
 XRDBB inj_boost_foot inj_boost_end VSSA sky130_fd_pr__res_high_po w=1 l=7.21

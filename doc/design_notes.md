@@ -172,12 +172,20 @@ nfet_01v8, 5.86 mV um for pfet_01v8). The table gives each group's share of the 
 sigma, from its vbn shift for a 1 mV gate offset in a scratch deck of the bias alone at tt, times
 its threshold sigma.
 
-{contrib}
+| group | share of the vbn unit current sigma |
+|---|---|
+| loop NMOS (XM1, XM2A to XM2D) | 1.44% |
+| loop PMOS (XM3, XM4) | 1.63% |
+| vbn line NMOS (XBNV1 to XBNV8) | 0.76% |
+| vbn line PMOS (XBPV, XPN) | 1.06% |
+| vbn diodes (XDN1 to XDN6) | 0.90% |
+| total | 2.69% |
 
 A scratch run of the bias alone at tt with 30 mismatch samples (seeds 1 to 30, schematic) gives a
 sigma of {mc_sigma}% for the mean current of sixteen tail units on vbn (so the probes' own mismatch adds
 only about 0.5%), 3.1 mV on vbn, 21 mV (1.7%) on vinj and 20 mV (1.7%) on vcml. The same run on the
-first cut gave 14.9% for a single unit. The vinj and vcml branches hold 3.0% current sigma against `bias_p`.
+first cut gave 14.9% for a single unit. The vinj and vcml branch currents hold an estimated 3.0% and 2.5% sigma against `bias_p`, from
+the same coefficients and a gm/Id of 9.5 /V.
 
 The boost copies, their latch and the timer stay. A plain mirror tree has to charge about 3 pF on
 vbn and 4.5 pF on vinj within the 50 ns at ss, where the unit current is 0.6 times typical. That
