@@ -140,8 +140,8 @@ The bias is a constant-gm loop (a beta multiplier with K = 4 on a `res_high_po` 
 runs at 160 uA a branch. Its NMOS gate line feeds two PMOS lines. `vbn_line` (L=1 um units) feeds
 the vbn diodes, six of the core's W=2 um, L=1 um tail units at 60 uA. `bias_p` (L=0.5 um units of
 10 uA) feeds the vinj and vcml replicas and the current sense of bias-good. Copies of the three
-outputs at 8 to 16 times their current charge the loads from EN until each output is close, and a
-done latch then drops them out.
+outputs (24, 32 and 12 PMOS units, against 6, 3 and 6 in the outputs) charge the loads from EN
+until each output is close, and a done latch then drops them out.
 
 | output | set by | use |
 |---|---|---|
@@ -157,9 +157,9 @@ the worst error of vbn, vinj and vcml against their final values at the instant 
 
 | corner | settle_ns | release after EN, ns | bias error at release | vbn unit, uA |
 |---|---|---|---|---|
-| tt_25C_1v80 | {tt_settle} | {tt_release} | {tt_error}% | 11.07 |
-| ss_n40C_1v62 | 44.3 | 81.1 | 0.92% | 6.35 |
-| ff_85C_1v98 | 28.3 | 34.6 | 2.76% | 18.08 |
+| tt_25C_1v80 | 32.0 | 42.6 | 2.75% | 11.07 |
+| ss_n40C_1v62 | 44.4 | 81.1 | 0.92% | 6.35 |
+| ff_85C_1v98 | 28.2 | 34.6 | 3.50% | 18.08 |
 
 The first three columns come from the `startup` bench (schematic, no mismatch), the last from the
 bias alone in a scratch deck.
@@ -182,17 +182,21 @@ its threshold sigma.
 | total | 2.69% |
 
 A scratch run of the bias alone at tt with 30 mismatch samples (seeds 1 to 30, schematic) gives a
-sigma of {mc_sigma}% for the mean current of sixteen tail units on vbn (so the probes' own mismatch adds
-only about 0.5%), 3.1 mV on vbn, 21 mV (1.7%) on vinj and 20 mV (1.7%) on vcml. The same run on the
-first cut gave 14.9% for a single unit. The vinj and vcml branch currents hold an estimated 3.0% and 2.5% sigma against `bias_p`, from
-the same coefficients and a gm/Id of 9.5 /V.
+sigma of 2.9% for the mean current of sixteen tail units on vbn (so the probes' own mismatch adds
+only about 0.5%), 3.1 mV on vbn, 21 mV (1.7%) on vinj and 18 mV (1.5%) on vcml. The same run on the
+first cut with 10 samples gave 14.9% on a single unit. The vinj and vcml branch currents hold an
+estimated 3.0% and 2.5% sigma against `bias_p`, from the same coefficients and a gm/Id of 9.5 /V.
 
 The boost copies, their latch and the timer stay. A plain mirror tree has to charge about 3 pF on
 vbn and 4.5 pF on vinj within the 50 ns at ss, where the unit current is 0.6 times typical. That
 takes about 160 uA and 270 uA of standing current at ss, roughly 0.7 mA more at typical than the
-copies cost, against 0.8 mA left in the 3 mA budget. This is an estimate, and a plain tree was
-not simulated. Because they stay, the `startup` bench also runs under 30 mismatch samples at
-ss_n40C_1v62 and ff_85C_1v98 (row `startup_mismatch`).
+copies cost, and the 3 mA budget has 0.25 mA left after the loop below. This is an estimate, and a
+plain tree was not simulated. Because they stay, the `startup` bench also runs under 30 mismatch samples at
+ss_n40C_1v62 and ff_85C_1v98 (row `startup_mismatch`). That row has not been run yet. Scratch
+copies of the EN edge and pulse part of the deck (no supply ramp) with seeds 1 to 6 at ss gave
+42.8 to 46.5 ns, and seeds 1 to 4 at ff 26.4 to 26.8 ns.
+
+The larger loop raises the `supply` bench to 2.745 mA at typical (schematic), against 3 mA.
 
 ### Failures
 
@@ -264,12 +268,14 @@ ss_n40C_1v62 and ff_85C_1v98 (row `startup_mismatch`).
   for about 40 ns. At ff_85C_1v98 the release after the EN pulse came 3.6 ns after bias-good with
   vcml 4.96% high. A half-size charge dummy on the copy switch (10 um instead of 3 um) and a weaker
   foot lift left the jump unchanged. The vcml replica now carries six PMOS units instead of 1.5,
-  which gives 2.76% at ff in the `startup` bench. The dip when the buffers start remains.
+  with four 24 kOhm resistors trimmed to keep vcml where the buffers expect it (1.202 V at tt
+  against 1.189 V before), which gives 3.50% at ff in the `startup` bench. The dip when the buffers
+  start remains.
 - **First matching attempt too slow.** A loop at 40 uA a branch on L=2 um devices (32 um2 NMOS,
   128 um2 PMOS) gave 3.2% current sigma but started slowly at ss: the kick held gate_p low for
   about 20 ns, the probe current overshot to 93% above final and settled 76 ns after EN. Speed
   goes as current over gate area, so the loop now runs at 160 uA on L=1 um devices. That costs
-  about 0.5 mA of standing current at typical (the bias alone draws 0.65 mA against 0.13 mA).
+  about 0.55 mA of standing current at typical (the bias alone draws 0.68 mA against 0.13 mA).
 - **Power-down current read backwards.** The `powerdown` bench read 0.197 uA at typical and 0.015 uA
   at ff, 85 C, and after the buffer change 0.010 uA at typical and 0.0095 uA at ss, -40 C, where
   leakage is far lower. Starting from a supply ramp, floating nodes in the slicer and the DAC (for
@@ -281,9 +287,9 @@ ss_n40C_1v62 and ff_85C_1v98 (row `startup_mismatch`).
 
   | corner | idd_ua | idd_drift_ua |
   |---|---|---|
-  | tt_25C_1v80 | {pd_tt} | {pd_tt_d} |
-  | ss_n40C_1v62 | {pd_ss} | {pd_ss_d} |
-  | ff_85C_1v98 | {pd_ff} | {pd_ff_d} |
+  | tt_25C_1v80 | 0.00091 | 0.00017 |
+  | ss_n40C_1v62 | 0.00075 | 0.00001 |
+  | ff_85C_1v98 | 0.0139 | 0.00008 |
 
   The readings of about 1 nA at tt and ss are ngspice's gmin conductances, not leakage.
 
@@ -304,14 +310,14 @@ The `startup` bench (schematic, no mismatch) prints:
 
 | figure | tt_25C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | row |
 |---|---|---|---|---|
-| release after EN, ns | {tt_release} | 81.1 | 34.6 | |
-| bgood to run, ns | {tt_b2r} | 5.27 | 3.67 | |
-| run rise 10-90%, ps | {tt_rise} | 82.0 | 76.7 | `release_edge`, at most 100 |
-| release to first core transition, ns | {tt_r2s} | 2.37 | 1.34 | |
-| release after the 5 ns EN pulse, ns | {tt_prel} | 63.5 | 32.0 | |
-| flip-flops and timer at the pulse end, % of VDDA | {tt_pstate} | 0.030 | 0.031 | `release_clear`, at most 10 |
-| run on the 1 us ramp before bgood, % of VDDA | {tt_ramp} | 0.0005 | 0.0006 | `release_held_on_ramp`, at most 10 |
-| bgood to run with no reference (timer), ns | {tt_timer} | 40.2 | 24.5 | `release_timer`, 20 to 50 |
+| release after EN, ns | 42.6 | 81.1 | 34.6 | |
+| bgood to run, ns | 3.84 | 5.27 | 3.93 | |
+| run rise 10-90%, ps | 86.7 | 83.2 | 77.8 | `release_edge`, at most 100 |
+| release to first core transition, ns | 1.81 | 2.37 | 1.35 | |
+| release after the 5 ns EN pulse, ns | 40.0 | 63.5 | 32.0 | |
+| flip-flops and timer at the pulse end, % of VDDA | 0.029 | 0.030 | 0.031 | `release_clear`, at most 10 |
+| run on the 1 us ramp before bgood, % of VDDA | 0.0006 | 0.0005 | 0.0007 | `release_held_on_ramp`, at most 10 |
+| bgood to run with no reference (timer), ns | 31.0 | 40.2 | 24.5 | `release_timer`, 20 to 50 |
 
 On the ramp, run is judged once the supply passes 75% of its final value. Below about 60% at ss no
 gate switches and every node sits at a leakage divider, and run read up to 29% of the supply there.
