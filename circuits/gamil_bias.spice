@@ -146,7 +146,7 @@ XPCBD vcml fast vcml VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6
 
 * BOOST RELEASE
 * Each sense node stays high until its output is close
-XSIP inj_sense boost_bias VDDA VDDA sky130_fd_pr__pfet_01v8 W=2.6 L=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; 6.5 uA
+XSIP inj_sense boost_bias VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.7 L=0.5 ad=0.493 as=0.493 pd=3.98 ps=3.98 ; 4.3 uA, trips with margin at ss under mismatch
 XSIN inj_sense vinj inj_boost_foot VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10 uA settled
 XSIPRE inj_sense en_buf VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sense nodes start high after EN
 XSICAP VDDA inj_sense sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; holds inj_sense high on a supply ramp
