@@ -157,9 +157,9 @@ the worst error of vbn, vinj and vcml against their final values at the instant 
 
 | corner | settle_ns | release after EN, ns | bias error at release | vbn unit, uA |
 |---|---|---|---|---|
-| tt_25C_1v80 | 32.0 | 42.6 | 2.75% | 11.07 |
-| ss_n40C_1v62 | 44.4 | 81.1 | 0.92% | 6.35 |
-| ff_85C_1v98 | 28.2 | 34.6 | 3.50% | 18.08 |
+| tt_25C_1v80 | 32.1 | 40.1 | 2.74% | 11.07 |
+| ss_n40C_1v62 | 44.3 | 63.6 | 0.90% | 6.35 |
+| ff_85C_1v98 | 28.5 | 32.1 | 3.30% | 18.08 |
 
 The first three columns come from the `startup` bench (schematic, no mismatch), the last from the
 bias alone in a scratch deck.
@@ -192,9 +192,11 @@ vbn and 4.5 pF on vinj within the 50 ns at ss, where the unit current is 0.6 tim
 takes about 160 uA and 270 uA of standing current at ss, roughly 0.7 mA more at typical than the
 copies cost, and the 3 mA budget has 0.25 mA left after the loop below. This is an estimate, and a
 plain tree was not simulated. Because they stay, the `startup` bench also runs under 30 mismatch samples at
-ss_n40C_1v62 and ff_85C_1v98 (row `startup_mismatch`). That row has not been run yet. Scratch
-copies of the EN edge and pulse part of the deck (no supply ramp) with seeds 1 to 6 at ss gave
-42.8 to 46.5 ns, and seeds 1 to 4 at ff 26.4 to 26.8 ns.
+ss_n40C_1v62 and ff_85C_1v98 (row `startup_mismatch`). The full 30 samples have not been run yet.
+`signoff sim` with samples 1 to 4 at ss gives settle_ns of 42.9 to 46.1 ns, release 61.1 to
+103.6 ns after EN and at most 1.82% bias error at release. Scratch copies of the EN edge and pulse
+part of the deck (no supply ramp) with seeds 1 to 4 at ff gave 26.4 to 26.8 ns, before the last
+change to the vinj sense.
 
 The larger loop raises the `supply` bench to 2.745 mA at typical (schematic), against 3 mA.
 
@@ -269,8 +271,14 @@ The larger loop raises the `supply` bench to 2.745 mA at typical (schematic), ag
   vcml 4.96% high. A half-size charge dummy on the copy switch (10 um instead of 3 um) and a weaker
   foot lift left the jump unchanged. The vcml replica now carries six PMOS units instead of 1.5,
   with four 24 kOhm resistors trimmed to keep vcml where the buffers expect it (1.202 V at tt
-  against 1.189 V before), which gives 3.50% at ff in the `startup` bench. The dip when the buffers
+  against 1.189 V before), which gives 3.30% at ff in the `startup` bench. The dip when the buffers
   start remains.
+- **Bias-good hung on a mismatch sample.** With bias-good on the done latch, sample 2 of the
+  `startup` bench at ss_n40C_1v62 (`signoff sim` with 4 samples, schematic) never released the core.
+  Its vinj sense node sat at 0.66 V, half on, because the sense PMOS (6.5 uA) against the 10 uA sense
+  device left little margin at ss, where the nominal sense node only fell to 0.45 V. The sense PMOS
+  now carries 4.3 uA. In scratch copies of the deck at ss the same seed releases the core 68.5 ns
+  after EN and the nominal case 63.6 ns after EN.
 - **First matching attempt too slow.** A loop at 40 uA a branch on L=2 um devices (32 um2 NMOS,
   128 um2 PMOS) gave 3.2% current sigma but started slowly at ss: the kick held gate_p low for
   about 20 ns, the probe current overshot to 93% above final and settled 76 ns after EN. Speed
@@ -310,14 +318,14 @@ The `startup` bench (schematic, no mismatch) prints:
 
 | figure | tt_25C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | row |
 |---|---|---|---|---|
-| release after EN, ns | 42.6 | 81.1 | 34.6 | |
-| bgood to run, ns | 3.84 | 5.27 | 3.93 | |
-| run rise 10-90%, ps | 86.7 | 83.2 | 77.8 | `release_edge`, at most 100 |
-| release to first core transition, ns | 1.81 | 2.37 | 1.35 | |
-| release after the 5 ns EN pulse, ns | 40.0 | 63.5 | 32.0 | |
-| flip-flops and timer at the pulse end, % of VDDA | 0.029 | 0.030 | 0.031 | `release_clear`, at most 10 |
-| run on the 1 us ramp before bgood, % of VDDA | 0.0006 | 0.0005 | 0.0007 | `release_held_on_ramp`, at most 10 |
-| bgood to run with no reference (timer), ns | 31.0 | 40.2 | 24.5 | `release_timer`, 20 to 50 |
+| release after EN, ns | 40.1 | 63.6 | 32.1 | |
+| bgood to run, ns | 5.54 | 5.85 | 5.08 | |
+| run rise 10-90%, ps | 68.1 | 84.8 | 75.3 | `release_edge`, at most 100 |
+| release to first core transition, ns | 1.82 | 2.40 | 1.35 | |
+| release after the 5 ns EN pulse, ns | 40.0 | 61.0 | 32.0 | |
+| flip-flops and timer at the pulse end, % of VDDA | 0.030 | 0.030 | 0.031 | `release_clear`, at most 10 |
+| run on the 1 us ramp before bgood, % of VDDA | 0.0007 | 0.0005 | 0.0007 | `release_held_on_ramp`, at most 10 |
+| bgood to run with no reference (timer), ns | 31.2 | 40.2 | 24.7 | `release_timer`, 20 to 50 |
 
 On the ramp, run is judged once the supply passes 75% of its final value. Below about 60% at ss no
 gate switches and every node sits at a leakage divider, and run read up to 29% of the supply there.
