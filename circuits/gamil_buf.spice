@@ -30,18 +30,20 @@ xcs_n cml_n sb_in_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 390 fF, about four ti
 * enable against the droop within each half period. EN low opens the feedback at the output end, where
 * the transmission gate always sees a rail, and parks the input at VDDA. The CML drains fall when the
 * tail turns on, which pushes the input from VDDA towards the trip point rather than away from it.
+* The feedback gate is wide because the PMOS carries the feedback current while the output is high
+* and the NMOS while it is low, so a mismatch between them shifts the duty cycle at the pin.
 xsb_pn sb_out_p sb_in_p VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 2.1 um2, its offset sets most of the buffer's I/Q share
 xsb_pp sb_out_p sb_in_p VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.7 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; long, conducts through the whole cycle
 xrf_p sb_in_p fb_p VSSA sky130_fd_pr__res_high_po w=0.69 l=80.5 ; 38.5 kOhm
-xfbn_p fb_p EN sb_out_p VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a few kOhm in series with 38.5 kOhm
-xfbp_p fb_p en_b sb_out_p VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; long for low leakage when open
+xfbn_p fb_p EN sb_out_p VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, see above
+xfbp_p fb_p en_b sb_out_p VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide, see above, long for low leakage when open
 xpre_p sb_in_p EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, its leakage must not shift the input
 
 xsb_nn sb_out_n sb_in_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as the p side
 xsb_np sb_out_n sb_in_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.7 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; same as the p side
 xrf_n sb_in_n fb_n VSSA sky130_fd_pr__res_high_po w=0.69 l=80.5 ; same as the p side
-xfbn_n fb_n EN sb_out_n VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same as the p side
-xfbp_n fb_n en_b sb_out_n VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; same as the p side
+xfbn_n fb_n EN sb_out_n VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the p side
+xfbp_n fb_n en_b sb_out_n VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as the p side
 xpre_n sb_in_n EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same as the p side
 
 * OUTPUT DRIVERS
