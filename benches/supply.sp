@@ -18,15 +18,15 @@ echo "idd_ma = $&idd_ma"
 * SELF-BIASED INVERTERS
 * Over many cycles each inverter's NMOS carries the same current as its PMOS, which includes the
 * charge it moves into the driver gates. The crowbar share is the current that flows through both
-* devices at once, the smaller of the two at each instant (PMOS drain current is negative).
+* devices at once, the smaller of the two at each instant. Both drain currents read positive here.
 let sink_ip = @m.xlo.xbufi.xsb_pn.msky130_fd_pr__nfet_01v8[id]
 let sink_in = @m.xlo.xbufi.xsb_nn.msky130_fd_pr__nfet_01v8[id]
 let sink_qp = @m.xlo.xbufq.xsb_pn.msky130_fd_pr__nfet_01v8[id]
 let sink_qn = @m.xlo.xbufq.xsb_nn.msky130_fd_pr__nfet_01v8[id]
-let source_ip = -@m.xlo.xbufi.xsb_pp.msky130_fd_pr__pfet_01v8[id]
-let source_in = -@m.xlo.xbufi.xsb_np.msky130_fd_pr__pfet_01v8[id]
-let source_qp = -@m.xlo.xbufq.xsb_pp.msky130_fd_pr__pfet_01v8[id]
-let source_qn = -@m.xlo.xbufq.xsb_np.msky130_fd_pr__pfet_01v8[id]
+let source_ip = @m.xlo.xbufi.xsb_pp.msky130_fd_pr__pfet_01v8[id]
+let source_in = @m.xlo.xbufi.xsb_np.msky130_fd_pr__pfet_01v8[id]
+let source_qp = @m.xlo.xbufq.xsb_pp.msky130_fd_pr__pfet_01v8[id]
+let source_qn = @m.xlo.xbufq.xsb_np.msky130_fd_pr__pfet_01v8[id]
 let inverters = sink_ip + sink_in + sink_qp + sink_qn
 let sources = source_ip + source_in + source_qp + source_qn
 let crowbar = (sink_ip + source_ip - abs(sink_ip - source_ip) + sink_in + source_in - abs(sink_in - source_in) + sink_qp + source_qp - abs(sink_qp - source_qp) + sink_qn + source_qn - abs(sink_qn - source_qn))/2
