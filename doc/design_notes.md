@@ -188,12 +188,17 @@ the corner ratio by about 6%, which the MOS share then has to give back.
 
 ## Buffers
 
-Each buffer is a CML pair whose outputs are AC-coupled (100 fF) into self-biased inverters, one per
-side. A `res_high_po` feedback resistor (150 kOhm) from each inverter's output to its input holds the
-input at that inverter's own trip point at every corner, so the CML swing only has to clear that
-point. A second inverter drives the 50 fF pin, and `clk` is a third, small inverter on `outn`. The
-CML input stage (250 fF coupling, W=14 um, L=0.5 um pair) is the same as in the first cut, so the
-core sees the same load.
+Each buffer is a CML pair whose outputs are AC-coupled (390 fF) into self-biased inverters, one per
+side. A `res_high_po` feedback resistor (38.5 kOhm, in series with a transmission gate) from each
+inverter's output to its input holds the input near that inverter's own trip point at every corner,
+so the CML swing only has to clear that point. A second inverter drives the 50 fF pin, and `clk` is
+a third, small inverter on `outn`. The CML input stage (250 fF coupling, W=14 um, L=0.5 um pair) is
+the same as in the first cut, so the core sees the same load.
+
+The self-biased inverters (NMOS 3/0.7, PMOS 12/0.7, in um) are sized for I/Q matching, because
+their threshold offset reaches the pins as a duty-cycle error (see the I/Q budget below). The
+coupling capacitor is about four times their input, and the feedback resistor gives the input node
+the same time constant as before (about 20 ns).
 
 | state | self-biased inputs | pins IP, IN, QP, QN | osc_clk |
 |---|---|---|---|
@@ -202,65 +207,208 @@ core sees the same load.
 
 Note that the pins now sit high in power-down, where the first cut held them low.
 
-- **Inverter NMOS mismatch.** The falling-edge skew was 0.52 degree sigma with a W=1 um, L=0.15 um
-  inverter NMOS. It is now W=2 um, L=0.3 um.
+### Results
+
+The margin is the swing at the self-biased inputs beyond the trip point of a replica inverter, the
+smaller side of the four inputs, from 300 ns to 400 ns of the `buffer` bench (whole macro, code 32,
+schematic, no mismatch).
+
+| corner | margin (mV) | trip point (V) | rising edges in 100 ns |
+|---|---|---|---|
+| tt_25C_1v80 | 337.8 | 0.710 | 20 |
+| ss_n40C_1v62 | 311.8 | 0.597 | 14 |
+| ff_85C_1v98 | 234.4 | 0.834 | 28 |
+| ff_85C_1v62 (crossing) | 211.9 | 0.654 | 27 |
+| ff_85C_1v80_rchigh (crossing) | 282.7 | 0.742 | 17 |
+| ss_n40C_1v80_rclow (crossing) | 352.0 | 0.679 | 24 |
+| ss_n40C_1v62_rctyp (crossing) | 325.9 | 0.597 | 18 |
+
+A low bias current was checked in copies of the `buffer` deck (schematic) with the beta
+multiplier's resistor made longer, which lowers every bias current together. A 26% longer resistor
+gives a current about 27% low, three times the 9% current sigma of the present bias. A 7% longer
+one gives about 9% low, three times the 3% that the bias is being sized for. The CML tail current
+is the mean from 80 ns to the end of the run, against the same deck with the nominal resistor.
+
+| corner | bias resistor | CML tail (uA), nominal / low | margin (mV) | rising edges in 100 ns |
+|---|---|---|---|---|
+| tt_25C_1v80 | 26% longer | 204.8 / 145.6 (-28.9%) | 227.1 | 20 |
+| ss_n40C_1v62 | 26% longer | 120.2 / 87.8 (-27.0%) | 161.3 | 0 |
+| ss_n40C_1v62 | 7% longer | 120.2 / 109.9 (-8.5%) | 268.0 | 14 |
+
+At ss_n40C_1v62 with the 27% low bias no output toggles, although the inputs still swing 161 mV
+beyond the trip point on both sides. The inverter outputs stay near their own trip point, below the
+driver threshold, because at -40 C and 1.62 V both inverter devices are close to their thresholds
+over the whole input swing, so the inverter has too little gain and bandwidth at 147 MHz for a
+swing of that size. The margin row therefore does not prove toggling on its own at the cold corner.
+The same run with the transmission gate moved to the input end (scratch copy) also gave no edges.
+This case is not met. It is met for the 9% low bias that the resized bias should give. The fix is a
+larger CML swing at ss or inverter devices with lower thresholds, and we have not tried either.
+
+The `supply` bench (schematic) prints three figures for the four self-biased inverters:
+`inverter_ma` is the mean NMOS drain current, which equals the mean PMOS current and includes the
+charge moved into the driver gates, `inverter_source_ma` is the mean PMOS current as a check, and
+`crowbar_ma` is the mean of the smaller of the two at each instant, the current that flows through
+both devices at once. The budget line of 0.1 mA is held against `inverter_ma`.
+
+| corner | idd_ma | inverter_ma | inverter_source_ma | crowbar_ma |
+|---|---|---|---|---|
+| tt_25C_1v80 | 2.227 | 0.082 | 0.082 | 0.003 |
+| ss_n40C_1v62 | 1.330 | 0.030 | 0.030 | 0.0001 |
+| ff_85C_1v98 | 3.556 | 0.143 | 0.143 | 0.035 |
+
+Most of `inverter_ma` is not crowbar current. The feedback resistor carries 20 to 30 uA in each half
+period, drawn through the PMOS while the output is high and returned through the NMOS while it is
+low, and the driver gates take the rest. The first inverter drew 0.033 mA at typical, and the
+resized one 0.082 mA, mainly because the feedback resistor is four times smaller. Note that
+`supply` at ff_85C_1v98 gives 3.56 mA, above the 3 mA that the row sets at typical only.
+
+The `powerdown` bench at ff_85C_1v98 (schematic) gives 0.022 uA. In a copy of that deck with EN low
+for 300 ns (schematic, tt_25C_1v80 and ff_85C_1v98) all four self-biased inputs and the resistor
+ends of the feedback gates sit at VDDA, the inverter outputs at VSSA, the pins at VDDA and
+osc_clk at VSSA, so the feedback path is open.
+
+### Failures
+
+- **Inverter NMOS mismatch (first cut).** The falling-edge skew of the first cut's threshold-crossing
+  buffer was 0.52 degree sigma with a W=1 um, L=0.15 um inverter NMOS. It went to W=2 um, L=0.3 um.
 - **Power-down leakage.** The L=0.15 um inverter PMOS leaked about 57 nA/um at ff, 85 C, and the
   buffer drew 719 nA powered down. At L=0.18 um it draws 3 nA.
-- **Threshold margin at ff.** The longer PMOS lowered the inverter threshold, and the margin at ff with
-  low R fell to 155 mV. A wider PMOS (W=10 um), a longer NMOS and a larger load resistor restored it.
-- **Coupling capacitor.** The coupling capacitor is 250 fF, about 3.4 times the pair's gate load rather
-  than ten times, because vcml must charge it at enable. A larger one (400 fF) gave no better matching
-  in the buffer's own 30-sample run.
-- **Threshold margin lost at ss.** The `buffer` bench of the whole macro gives a margin of -1.6 mV at
-  ss_n40C_1v62 (365 mV at typical, 243 mV at ff). The constant-gm bias holds the CML swing I R near
-  constant, but the inverter threshold moves with the NMOS and PMOS thresholds and the supply, so at
-  the slow, cold corner with a low supply one CML level no longer clears it. A CML pair at
-  L=0.15 um gave 58 mV at ss and only 3 mV at ff, so that change was dropped. Not fixed yet. The fix
-  is a swing set by a replica of the inverter threshold, or an AC-coupled, self-biased inverter after
-  the CML stage.
-- **Larger buffer loads (attempt 1 on the ss margin).** Loads of 10 kOhm (l=42 um) instead of 7.6 kOhm
-  gave 413 mV at typical but -342 mV at ff_85C_1v98 in the `buffer` bench: the pair and the tail fell
-  into triode and the swing collapsed to 0.46 V to 0.72 V. Dropped.
-- **Lower vcml and a wider inverter PMOS (attempt 2 on the ss margin).** In the `buffer` bench at
-  ss_n40C_1v62 the CML levels are 0.704 V and 1.516 V, so the high side is switched through and the
-  low level is short: the on side carries about 110 uA, not 210 uA, because the constant-gm tail
-  current falls at the cold corner with high-resistance poly while the loads rise. At ff_85C_1v98 the
-  levels are 0.533 V and 1.301 V, so there the pair does not switch through. The inverter threshold
-  sits at VDDA less the PMOS threshold at every corner (0.706 V at ss, 1.057 V at ff), so a wider
-  PMOS moves it by only 10 mV at ss. A common source 25% lower (vcml replica resistor 18 kOhm and
-  15 kOhm instead of 24 kOhm) lifted the high level at ff to 1.42 V and 1.49 V but left the low level
-  at ss at 0.74 V, so the ss margin stays below zero. Dropped.
-- **Larger buffer tail (attempt 3 on the ss margin).** With the 15 kOhm vcml resistor, a tail of 26
-  and of 31 fingers instead of 21 brought the low level at ss to 0.575 V and 0.440 V (margin 266 mV
-  with 31 fingers), but the high level at ff fell to 1.156 V and 0.851 V (margins 99 mV and -206 mV),
-  because the larger current keeps the pair from switching through at ff. The ss corner wants more
-  tail current and the ff corner less, which no fixed ratio to the constant-gm current gives. The
-  threshold-crossing buffer was therefore dropped for the self-biased inverter below.
-- **Self-biased inverter after the CML stage.** With the threshold-crossing buffer replaced, the
-  `buffer` bench (schematic, no mismatch) gives a margin of 396 mV at tt_25C_1v80, 362 mV at
-  ss_n40C_1v62 and 252 mV at ff_85C_1v98, and every output toggles at each corner. The margin is the
-  swing at the self-biased inputs beyond the trip point of a replica inverter. Copies of the same
-  deck (schematic) at the crossings give 312 mV at ss, 85 C, 1.62 V with R and C high, 347 mV at ff,
-  -40 C, 1.98 V with R and C low, 221 mV at ff, 85 C, 1.62 V with R and C low, 389 mV at ss devices
-  with R and C low, and 381 mV at ff devices with R and C high. The bias resistor made 7% longer
-  stands in for a 3-sigma bias sample. It lowers the CML tail current from 204 uA to 185 uA at
-  typical and gives about 9% less current, with margins of 380 mV at typical and
-  the margin figure at ss_n40C_1v62 was not recorded. At ff_85C_1v98 a 5% longer resistor raised the margin to 300 mV, because
-  the pair switches through further.
+- **Coupling capacitor.** The input coupling capacitor is 250 fF, about 3.4 times the pair's gate
+  load rather than ten times, because vcml must charge it at enable. A larger one (400 fF) gave no
+  better matching in the buffer's own 30-sample run.
+- **Threshold margin lost at ss.** The threshold-crossing buffer of the first cut had a margin of
+  -1.6 mV at ss_n40C_1v62 (365 mV at typical, 243 mV at ff) in the `buffer` bench. The constant-gm
+  bias holds the CML swing I R near constant, but a CMOS threshold moves with both thresholds and the
+  supply. Three attempts failed: 10 kOhm loads collapsed the swing at ff (-342 mV), a 25% lower vcml
+  left the ss low level at 0.74 V, and a larger tail (26 and 31 fingers) fixed ss but gave 99 mV and
+  -206 mV at ff, because ss wants more tail current and ff less. The threshold-crossing buffer was
+  therefore replaced by the AC-coupled, self-biased inverter.
 - **Trip point below mid-supply.** At the trip point both inverter devices are near weak inversion,
-  so the trip point (0.745 V at typical, 0.626 V at ss, 0.874 V at ff) barely follows the width ratio.
-  A PMOS twelve times the NMOS instead of four raised it by only 37 mV at typical. Because no DC current flows in the feedback
-  resistor, the input's mean equals the output's mean, and with the output near 50% duty the input
-  settles about 55 mV above the trip point once the core runs. That costs the same amount of margin
-  on the low side, which we accept.
-- **Droop against settling.** The feedback resistor carries about 7 uA in each half period, so its
-  time constant with the input node (about 20 ns) trades the droop within a half period against the
-  settling after enable. In copies of the `buffer` deck (schematic) the inputs reach the trip point
-  13 ns after EN at typical, but the CML tail turning on then pulls them 145 mV below it, and they
-  are back at the trip point 30 ns after EN at typical and 45 ns after EN at ss, 85 C, 1.62 V with R
-  and C high, a few ns before the core starts. Once the core runs, the mean moves up by the 55 mV
-  described above with a time constant of about 15 ns. A smaller resistor would settle faster but
-  droop more, and we have not tried one yet.
+  so the trip point barely follows the width ratio (a PMOS twelve times the NMOS instead of four
+  raised it by 37 mV at typical). No DC current flows in the feedback resistor, so the input's mean
+  equals the output's mean, and the input settles about 55 mV above the trip point once the core
+  runs. That costs the same amount of margin on the low side, which we accept.
+- **Self-biased inverter offset set the I/Q error.** The feedback holds the mean of the output, not
+  the trip point, so a threshold offset changes the duty cycle at the pin, and the bench times rising
+  edges. With the first inverter (NMOS 1/0.5, PMOS 4/0.5, 100 fF coupling, 150 kOhm) the inverter
+  NMOS alone gave 0.55 degree of the 0.74 degree total. The inverters are now 3/0.7 and 12/0.7
+  (about four times the area, twice the current), with the coupling capacitor and resistor scaled to
+  keep the swing and the time constant. A 2/1 and 8/1 pair with 290 fF gave 0.21 degree for the NMOS
+  group and 356 mV at typical, against 0.18 degree and 314 mV for the chosen sizes.
+- **Feedback gate mismatch.** With the smaller resistor the transmission gate is a larger part of
+  the feedback path, and its PMOS carries the current while the output is high and its NMOS while it
+  is low, so their mismatch also moves the duty cycle. The narrow gate (0.42/0.5 and 0.84/0.5) gave
+  0.21 degree for the PMOS group. Wider gates (2/0.5 and 4/0.5) bring the gate to 0.05 degree, but
+  their junctions slow the inverter output, and the driver PMOS group rose from 0.16 to 0.22 degree.
+  A gate at the input end, where the node sits near the trip point and the gate resistance does not
+  depend on the output level, should avoid both. We have not tried it.
+- **Settling after enable.** In copies of the `buffer` deck at typical (schematic, 200 ns), the inputs
+  sit at VDDA until EN, are pulled below the trip point when the CML tail turns on, and come back to
+  it before the core starts (about 55 ns after EN in this tree). The delay from a core zero crossing
+  to the next IP edge settles to within 10 ps of its final value by the tenth cycle, both with the
+  first inverter (555 ps final) and with the chosen inverter sizes and the narrow feedback gate
+  (604 ps final). The first inverter gave one IP edge before the core started, the resized one none.
+
+## I/Q budget
+
+The `iq_phase` row takes the sigma of the signed I/Q error over 30 mismatch samples at typical, with
+every sample at code 27. We split it into device groups with scratch copies of the `iq_phase` deck
+(schematic, tt_25C_1v80, code 27, no mismatch, same run length and window). In each copy one device
+of a group is moved by a known multiple of its one-sigma mismatch: a DC source in series with its gate
+for a MOSFET, a longer L for a resistor and a wider W for a MIM capacitor. The change of the bench's
+signed error (the mean of IP against QP and IN against QN) over that multiple gives the error for a
+one-sigma shift of one device. A device that sits in one output chain only moves one of the two
+polarities, so it counts half. The group's share is that figure times the square root of the number
+of devices that vary independently, and the shares add in quadrature.
+
+The one-sigma values come from the kit's matching constants in its combined model set:
+
+- MOSFET threshold: `sw_mm_vth0` over sqrt(WL), 3.356 mV um for nfet_01v8 and 5.856 mV um for
+  pfet_01v8. The nfet_01v8 model also scales its mismatch with geometry (a factor of 1.03 at 40/1,
+  1.38 at 60/0.15, 1.51 at 1/0.5 and 1.83 at 2/0.15), and the values below include it.
+- res_high_po: 2.06% um over sqrt(WL) on the body (`sw_mm_sky130_fd_pr__res_high_po`) and 6.3% um^0.5
+  over sqrt(W) on the head resistance, 345.8 Ohm um over W + 0.156 um
+  (`sw_mm_sky130_fd_pr__res_generic_po_head`). For RL the head dominates.
+- MIM: 0.47% um over sqrt(WL) (`sw_mm_cmim`).
+
+Sizes are W/L in um. The error is signed, in degrees, for a one-sigma shift of one device in the
+direction named (gate voltage raised, resistance or capacitance raised), and the shares are for the
+design as committed.
+
+| group | block | W/L (first buffer) | one sigma | error per sigma (deg) | devices | share, first buffer (deg) | share, now (deg) |
+|---|---|---|---|---|---|---|---|
+| RL | core | 1.41/3.3 res_high_po | 1.36% | -0.181 | 4 | 0.362 | 0.362 |
+| integrating plates | core | 20.6 x 20.6 MIM | 0.023% | -0.0024 | 4 | 0.005 | 0.005 |
+| cross pairs | core | 60/0.15 | 1.55 mV | +0.0020 | 4 | 0.004 | 0.004 |
+| input pairs | core | 40/0.15 | 1.90 mV | 0.0000 | 4 | 0.000 | 0.000 |
+| injection pair | core | 40/1 | 0.54 mV | -0.137 | 2 | 0.193 | 0.193 |
+| trim DAC fixed units | core | 2/1, 21 a DAC | 2.80 mV | +0.027 | 42 | 0.173 | 0.173 |
+| trim DAC LSB units | core | 1/1, 27 on a DAC at code 27 | 4.52 mV | +0.013 | 54 | 0.095 | 0.095 |
+| CML pair | buffer | 14/0.5 | 1.41 mV | -0.0026 | 4 | 0.005 | 0.005 |
+| CML tail | buffer | 42/1 | 0.53 mV | +0.019 | 2 | 0.029 | 0.027 |
+| CML loads | buffer | 1.41/32 res_high_po | 0.34% | +0.0010 | 4 | 0.002 | 0.002 |
+| input coupling, bias resistors | buffer | 0.69/30 res_high_po | 0.49% | -0.027 | 4 | 0.050 | 0.054 |
+| input coupling, capacitors | buffer | 11 x 11 MIM | 0.043% | -0.0024 | 4 | 0.004 | 0.005 |
+| output coupling capacitors | buffer | 14 x 14 MIM (7 x 7) | 0.034% | -0.0007 | 4 | 0.004 | 0.001 |
+| feedback resistors | buffer | 0.69/80.5 res_high_po (0.35/145) | 0.28% | -0.013 | 4 | 0.040 | 0.025 |
+| feedback gate NMOS | buffer | 2/0.5 (0.42/0.5) | 4.31 mV | -0.022 | 4 | not run | 0.044 |
+| feedback gate PMOS | buffer | 4/0.5 (0.84/0.5) | 4.14 mV | +0.009 | 4 | not run | 0.019 |
+| self-biased inverter NMOS | buffer | 3/0.7 (1/0.5) | 2.69 mV | +0.103 | 4 | 0.545 | 0.205 |
+| self-biased inverter PMOS | buffer | 12/0.7 (4/0.5) | 2.02 mV | -0.014 | 4 | 0.088 | 0.028 |
+| driver NMOS | buffer | 2/0.15 | 11.2 mV | -0.019 | 4 | 0.035 | 0.038 |
+| driver PMOS | buffer | 4/0.15 | 7.56 mV | -0.108 | 4 | 0.175 | 0.216 |
+
+| sum in quadrature | first buffer (deg) | now (deg) |
+|---|---|---|
+| core | 0.455 | 0.455 |
+| buffers | 0.584 | 0.312 |
+| total | 0.741 | 0.552 |
+| `iq_phase`, 30 samples, signed sigma of the locked samples | 0.758 (26 locked) | 0.399 (27 locked) |
+
+The `iq_phase` figures come from `signoff sim signoff/gamil.toml iq_phase --corner tt_25C_1v80
+--samples 30` (schematic, one job; the job count does not change the seeds). With the first buffer
+the table's total and the run agree within 3%. With the resized buffer the run gives 0.40 degree
+against 0.55 from the table. The samples carry the same draws in both runs (the errors of the 26
+samples that lock in both correlate at 0.87), and 27 samples hold the sigma only to about 15%, so
+we take the table as the conservative figure. Both meet the 0.7 degree budget.
+
+Samples 10 and 28 do not lock in either run (about 192 MHz, free running outside the lock range).
+Sample 6 ran at 197.2 MHz in the first run and at 199.968 MHz (160 ppm, against the bench's 100 ppm)
+in the second, and sample 27 at 199.980 MHz in the first, so four and three of the 30 samples give
+no figure. They are a matter of the core's frequency spread and lock range, not of the buffers.
+
+The per-sigma errors of the core groups and of the CML pair and loads were taken with the first
+buffer. The CML tail, input bias resistor and feedback resistor rows were taken with the present
+inverters and the narrow feedback gate, the rest with the buffer as committed. The input coupling
+capacitor row is scaled from the bias resistor row, since both set the same time constant.
+
+### Recommended core resizing
+
+The core's share is 0.455 degree, dominated by RL, the injection pair and the trim DAC's fixed
+units. The total meets the budget without core changes, so the following are recommendations for
+margin, each with its expected share from the sensitivities above (scaled with the one-sigma value,
+which assumes the same operating point).
+
+| device | now | recommended | one sigma | expected share (deg) |
+|---|---|---|---|---|
+| RL (XRL*) | W=1.41, L=3.3 | W=2.85, L=7.9 (same 1.04 kOhm) | 1.36% to 0.57% | 0.362 to 0.15 |
+| injection pair (XMJI, XMJQ) | W=40, L=1 | W=80, L=1, nf=8 | 0.54 to 0.38 mV | 0.193 to 0.14 |
+| trim DAC fixed units (XFI*, XFQ*) | W=2, L=1 | W=4, L=2 | 2.80 to 1.25 mV | 0.173 to 0.08 |
+
+With all three the core's share falls to about 0.24 degree and the total to about 0.39. The wider
+RL mostly removes its head resistance, which carries 6.3% um^0.5 over sqrt(W) and dominates at
+W=1.41 um. The wider injection pair doubles the gate load on gate_i and gate_q, so the REF coupling
+plates would have to double to keep 85% of REF at the gate. The larger DAC units add about 2 pF of
+gate to vbn, which the start-up row has to carry. A thermometer DAC whose fixed part is built
+from LSB units of four times the area would give about the same fixed-part share.
+
+### Not covered
+
+The table leaves out devices that carry no signal current while the core runs (the hold kicks, the
+enable inverters), devices common to I and Q (the vbn and LSB mirrors, the injection tail, the
+reference slicer), the DAC switches and the core steering switches, the REF coupling plates and the
+injection gate resistors, and the clock tap. The DAC LSB count is for code 27, and the sensitivities
+were taken at typical only.
 
 ## Benches
 
