@@ -241,7 +241,8 @@ driver threshold, because at -40 C and 1.62 V both inverter devices are close to
 over the whole input swing, so the inverter has too little gain and bandwidth at 147 MHz for a
 swing of that size. The margin row therefore does not prove toggling on its own at the cold corner.
 The same run with the transmission gate moved to the input end (scratch copy) also gave no edges.
-This case is not met. It is met for the 9% low bias that the resized bias should give. The fix is a
+The first buffer gave no edges in the same case either (margin 186.6 mV). This case is not met.
+It is met for the 9% low bias that the resized bias should give. The fix is a
 larger CML swing at ss or inverter devices with lower thresholds, and we have not tried either.
 
 The `supply` bench (schematic) prints three figures for the four self-biased inverters:
@@ -299,7 +300,8 @@ osc_clk at VSSA, so the feedback path is open.
   the feedback path, and its PMOS carries the current while the output is high and its NMOS while it
   is low, so their mismatch also moves the duty cycle. The narrow gate (0.42/0.5 and 0.84/0.5) gave
   0.21 degree for the PMOS group. Wider gates (2/0.5 and 4/0.5) bring the gate to 0.05 degree, but
-  their junctions slow the inverter output, and the driver PMOS group rose from 0.16 to 0.22 degree.
+  their junctions slow the inverter output, so the driver PMOS group rose from 0.16 to 0.22 degree
+  and the feedback resistors from 0.03 to 0.06.
   A gate at the input end, where the node sits near the trip point and the gate resistance does not
   depend on the output level, should avoid both. We have not tried it.
 - **Settling after enable.** In copies of the `buffer` deck at typical (schematic, 200 ns), the inputs
@@ -345,12 +347,12 @@ design as committed.
 | trim DAC fixed units | core | 2/1, 21 a DAC | 2.80 mV | +0.027 | 42 | 0.173 | 0.173 |
 | trim DAC LSB units | core | 1/1, 27 on a DAC at code 27 | 4.52 mV | +0.013 | 54 | 0.095 | 0.095 |
 | CML pair | buffer | 14/0.5 | 1.41 mV | -0.0026 | 4 | 0.005 | 0.005 |
-| CML tail | buffer | 42/1 | 0.53 mV | +0.019 | 2 | 0.029 | 0.027 |
+| CML tail | buffer | 42/1 | 0.53 mV | +0.021 | 2 | 0.029 | 0.030 |
 | CML loads | buffer | 1.41/32 res_high_po | 0.34% | +0.0010 | 4 | 0.002 | 0.002 |
-| input coupling, bias resistors | buffer | 0.69/30 res_high_po | 0.49% | -0.027 | 4 | 0.050 | 0.054 |
-| input coupling, capacitors | buffer | 11 x 11 MIM | 0.043% | -0.0024 | 4 | 0.004 | 0.005 |
+| input coupling, bias resistors | buffer | 0.69/30 res_high_po | 0.49% | -0.026 | 4 | 0.050 | 0.053 |
+| input coupling, capacitors | buffer | 11 x 11 MIM | 0.043% | -0.0023 | 4 | 0.004 | 0.005 |
 | output coupling capacitors | buffer | 14 x 14 MIM (7 x 7) | 0.034% | -0.0007 | 4 | 0.004 | 0.001 |
-| feedback resistors | buffer | 0.69/80.5 res_high_po (0.35/145) | 0.28% | -0.013 | 4 | 0.040 | 0.025 |
+| feedback resistors | buffer | 0.69/80.5 res_high_po (0.35/145) | 0.28% | -0.031 | 4 | 0.040 | 0.063 |
 | feedback gate NMOS | buffer | 2/0.5 (0.42/0.5) | 4.31 mV | -0.022 | 4 | not run | 0.044 |
 | feedback gate PMOS | buffer | 4/0.5 (0.84/0.5) | 4.14 mV | +0.009 | 4 | not run | 0.019 |
 | self-biased inverter NMOS | buffer | 3/0.7 (1/0.5) | 2.69 mV | +0.103 | 4 | 0.545 | 0.205 |
@@ -361,14 +363,14 @@ design as committed.
 | sum in quadrature | first buffer (deg) | now (deg) |
 |---|---|---|
 | core | 0.455 | 0.455 |
-| buffers | 0.584 | 0.312 |
-| total | 0.741 | 0.552 |
+| buffers | 0.584 | 0.318 |
+| total | 0.741 | 0.555 |
 | `iq_phase`, 30 samples, signed sigma of the locked samples | 0.758 (26 locked) | 0.399 (27 locked) |
 
 The `iq_phase` figures come from `signoff sim signoff/gamil.toml iq_phase --corner tt_25C_1v80
 --samples 30` (schematic, one job; the job count does not change the seeds). With the first buffer
 the table's total and the run agree within 3%. With the resized buffer the run gives 0.40 degree
-against 0.55 from the table. The samples carry the same draws in both runs (the errors of the 26
+against 0.56 from the table. The samples carry the same draws in both runs (the errors of the 26
 samples that lock in both correlate at 0.87), and 27 samples hold the sigma only to about 15%, so
 we take the table as the conservative figure. Both meet the 0.7 degree budget.
 
@@ -378,8 +380,7 @@ in the second, and sample 27 at 199.980 MHz in the first, so four and three of t
 no figure. They are a matter of the core's frequency spread and lock range, not of the buffers.
 
 The per-sigma errors of the core groups and of the CML pair and loads were taken with the first
-buffer. The CML tail, input bias resistor and feedback resistor rows were taken with the present
-inverters and the narrow feedback gate, the rest with the buffer as committed. The input coupling
+buffer (the CML stage is unchanged), the rest with the buffer as committed. The input coupling
 capacitor row is scaled from the bias resistor row, since both set the same time constant.
 
 ### Recommended core resizing
@@ -395,7 +396,7 @@ which assumes the same operating point).
 | injection pair (XMJI, XMJQ) | W=40, L=1 | W=80, L=1, nf=8 | 0.54 to 0.38 mV | 0.193 to 0.14 |
 | trim DAC fixed units (XFI*, XFQ*) | W=2, L=1 | W=4, L=2 | 2.80 to 1.25 mV | 0.173 to 0.08 |
 
-With all three the core's share falls to about 0.24 degree and the total to about 0.39. The wider
+With all three the core's share falls to about 0.24 degree and the total to about 0.40. The wider
 RL mostly removes its head resistance, which carries 6.3% um^0.5 over sqrt(W) and dominates at
 W=1.41 um. The wider injection pair doubles the gate load on gate_i and gate_q, so the REF coupling
 plates would have to double to keep 85% of REF at the gate. The larger DAC units add about 2 pF of
