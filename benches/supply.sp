@@ -17,8 +17,9 @@ echo "idd_ma = $&idd_ma"
 
 * SELF-BIASED INVERTERS
 * Over many cycles each inverter's NMOS carries the same current as its PMOS, which includes the
-* charge it moves into the driver gates. The crowbar share is the current that flows through both
-* devices at once, the smaller of the two at each instant. Both drain currents read positive here.
+* feedback resistor's current and the charge moved into the driver gates. The crowbar share is the
+* current that flows through both devices at once, the smaller of the two at each instant. Both
+* drain currents read positive here.
 let sink_ip = @m.xlo.xbufi.xsb_pn.msky130_fd_pr__nfet_01v8[id]
 let sink_in = @m.xlo.xbufi.xsb_nn.msky130_fd_pr__nfet_01v8[id]
 let sink_qp = @m.xlo.xbufq.xsb_pn.msky130_fd_pr__nfet_01v8[id]

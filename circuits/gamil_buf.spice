@@ -32,7 +32,7 @@ xcs_n cml_n sb_in_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 390 fF, about four ti
 * tail turns on, which pushes the input from VDDA towards the trip point rather than away from it.
 * The feedback gate is wide because the PMOS carries the feedback current while the output is high
 * and the NMOS while it is low, so a mismatch between them shifts the duty cycle at the pin.
-xsb_pn sb_out_p sb_in_p VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 2.1 um2, its offset sets most of the buffer's I/Q share
+xsb_pn sb_out_p sb_in_p VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 2.1 um2 for I/Q matching, its offset moves the pin duty cycle
 xsb_pp sb_out_p sb_in_p VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.7 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; long, conducts through the whole cycle
 xrf_p sb_in_p fb_p VSSA sky130_fd_pr__res_high_po w=0.69 l=80.5 ; 38.5 kOhm
 xfbn_p fb_p EN sb_out_p VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, see above
