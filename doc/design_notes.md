@@ -379,6 +379,9 @@ Sample 6 ran at 197.2 MHz in the first run and at 199.968 MHz (160 ppm, against 
 in the second, and sample 27 at 199.980 MHz in the first, so four and three of the 30 samples give
 no figure. They are a matter of the core's frequency spread and lock range, not of the buffers.
 
+The 100-sample run of the row has not been run to completion. Its samples carry the same seeds, so
+its first 30 are those above.
+
 The per-sigma errors of the core groups and of the CML pair and loads were taken with the first
 buffer (the CML stage is unchanged), the rest with the buffer as committed. The input coupling
 capacitor row is scaled from the bias resistor row, since both set the same time constant.
