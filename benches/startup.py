@@ -6,6 +6,8 @@ import measure
 EN_TIME = 20e-9
 PULSE_START = 300e-9
 PULSE_END = 305.1e-9
+MISMATCH_PULSE_START = 200e-9
+MISMATCH_PULSE_END = 205.1e-9
 RAMP_END = 1e-6
 
 BAND = 0.05
@@ -108,8 +110,8 @@ def rise_time(table, moment, level):
     return high[0] - low[0]
 
 
-def held_through_pulse(table, level):
-    pulse = window(table, PULSE_START, PULSE_END)
+def held_through_pulse(table, level, start=PULSE_START, end=PULSE_END):
+    pulse = window(table, start, end)
     lowest = min(pulse["v(xlo.run)"])
     if lowest > LOW_SHARE * level:
         raise measure.MeasureError(f"run stays at {lowest:.3f} V through the EN pulse")
@@ -149,7 +151,25 @@ def held_on_ramp(table, ramp_level):
     return 100 * max(shares)
 
 
+def mismatch():
+    """Settling after the EN edge and after the short pulse, from the shorter mismatch deck."""
+    whole = load("startup_mismatch.txt")
+    edge = window(whole, 0.0, MISMATCH_PULSE_START)
+    after_pulse = window(whole, MISMATCH_PULSE_START, whole["time"][-1] + 1e-9)
+    level = supply(edge)
+    after_enable = bias_settle(edge, EN_TIME)
+    held_through_pulse(whole, level, MISMATCH_PULSE_START, MISMATCH_PULSE_END)
+    after_restart = bias_settle(after_pulse, MISMATCH_PULSE_END)
+    measure.emit("enable_settle_ns", after_enable * 1e9)
+    measure.emit("pulse_settle_ns", after_restart * 1e9)
+    measure.emit("settle_ns", measure.worst([after_enable, after_restart], "max") * 1e9)
+    measure.emit("release_ns", (release(edge, EN_TIME, level) - EN_TIME) * 1e9)
+
+
 def main():
+    if sys.argv[1:] == ["--mismatch"]:
+        mismatch()
+        return
     whole = load("startup_en.txt")
     edge = window(whole, 0.0, PULSE_START)
     after_pulse = window(whole, PULSE_START, whole["time"][-1] + 1e-9)
