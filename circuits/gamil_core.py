@@ -18,14 +18,20 @@ RB_LENGTH = 7.46
 RB_OHM = "2k"
 COUPLE_PLATES = 2
 COUPLE_PLATE = 22
-UNIT_WIDTH = 1
-UNIT_LENGTH = 1
-LSB_DIODES = 9
+LVT = "sky130_fd_pr__nfet_01v8_lvt"
+UNIT_WIDTH = 2
+UNIT_LENGTH = 2
+FEEDERS = 24
+BANK_UNITS = 108
+REPLICA_FEEDERS = 2
+REPLICA_UNITS = 11
+REPLICA_WIDTH = 0.5
 SEGMENT_UNITS = 8
-FIXED_UNITS = 21
+FIXED_UNITS = 95
 SWITCH_PER_UNIT = 0.5
 STEER_WIDTH = 15
 KICK_WIDTH = 1.2
+TAIL_UNITS = 40
 
 
 def fmt(value):
@@ -76,7 +82,10 @@ def core():
     add("* INJECTION PAIR")
     add(mos("XMJI", "tail_i", "gate_i", "inject_tail", "VSSA", NFET, 40, 1, 4, "40 um2 for offset, 5 uA/um"))
     add(mos("XMJQ", "tail_q", "gate_q", "inject_tail", "VSSA", NFET, 40, 1, 4, "40 um2 for offset, 5 uA/um"))
-    add(mos("XMJT", "inject_tail", "vbn", "VSSA", "VSSA", NFET, 80, 1, 8, "2 Ilevel, 400 uA from vbn"))
+    add("* The tail is 40 separate vbn units rather than one wide device, because the kit's corner")
+    add("* shifts follow the drawn width and would move Ilevel against the units that make Itune.")
+    for index in range(TAIL_UNITS):
+        add(mos(f"XMJT{index:02d}", "inject_tail", "vbn", "VSSA", "VSSA", NFET, 2, 1))
     add("")
     add(".ends gamil_core")
     return "\n".join(out) + "\n"
@@ -152,8 +161,8 @@ def slow_inverter(name, output, node_in):
     return inverter(name, output, node_in, 0.5, 1, pmos_length=0.5, nmos_length=0.5)
 
 
-def unit(name, drain):
-    return mos(name, drain, "vlsb", "VSSA", "VSSA", NFET, UNIT_WIDTH, UNIT_LENGTH)
+def unit(name, drain, gate="vlsb"):
+    return mos(name, drain, gate, "VSSA", "VSSA", NFET, UNIT_WIDTH, UNIT_LENGTH)
 
 
 def trim():
@@ -202,15 +211,35 @@ def trim():
     add("")
 
     add("* LSB BIAS")
-    add(f"* Two vbn units, turned round by a PMOS mirror, feed {LSB_DIODES} LSB units, so an LSB is 2/{LSB_DIODES}")
-    add("* of a vbn unit. LSB units stay 1 um wide, because narrower devices drift against the vbn")
-    add("* units by about 12% across corners and would move the trim step with them.")
-    for index in range(2):
-        add(mos(f"XLF{index}", "lsb_mirror", "vbn", "VSSA", "VSSA", NFET, 2, 1, 1, "vbn unit"))
-    add(mos("XLPD", "lsb_mirror", "lsb_mirror", "VDDA", "VDDA", PFET, 8, 1, 2, "20 uA at a low overdrive"))
-    add(mos("XLPM", "vlsb", "lsb_mirror", "VDDA", "VDDA", PFET, 8, 1, 2, "matches XLPD"))
-    for index in range(LSB_DIODES):
-        add(unit(f"XLD{index}", "vlsb"))
+    add(f"* {FEEDERS} vbn units feed {BANK_UNITS} diode-connected LSB units through a PMOS mirror, so an LSB is")
+    add(f"* {FEEDERS}/{BANK_UNITS} of a vbn unit. The fixed part and the switched bits are the same unit, so the")
+    add("* step does not depend on the bank; the bank only sets vlsb and is sized to settle fast.")
+    add("* The feeders sit under a cascode on vbn, so their drains stay near the injection tail's and")
+    add("* the tune current tracks the level current over process.")
+    for index in range(FEEDERS):
+        add(mos(f"XLF{index:02d}", "feed", "vbn", "VSSA", "VSSA", NFET, 2, 1, 1, "vbn unit"))
+    add(mos("XLC", "lsb_mirror", "vbn", "feed", "VSSA", LVT, 120, 0.5, 12, "cascode, drops the feeders to about the tail's drain voltage"))
+    add(mos("XLPD", "lsb_mirror", "lsb_mirror", "VDDA", "VDDA", PFET, 48, 1, 12, "240 uA at a low overdrive"))
+    add(mos("XLPM", "vlsb", "lsb_mirror", "VDDA", "VDDA", PFET, 48, 1, 12, "matches XLPD"))
+    for index in range(BANK_UNITS):
+        add(unit(f"XLD{index:02d}", "vlsb"))
+    add("")
+
+    add("* LSB PRECHARGE")
+    add("* The bank alone slews the gate line for longer than the bias takes to come up. While held,")
+    add("* a follower from a small replica of the bank pulls vlsb up hard and fades out near its final")
+    add("* value; go opens its drain at release.")
+    for index in range(REPLICA_FEEDERS):
+        add(mos(f"XRF{index}", "replica_feed", "vbn", "VSSA", "VSSA", NFET, 2, 1, 1, "vbn unit"))
+    add(mos("XRC", "replica_mirror", "vbn", "replica_feed", "VSSA", LVT, 10, 0.5, 1, "same density as XLC"))
+    add(mos("XRPD", "replica_mirror", "replica_mirror", "VDDA", "VDDA", PFET, 4, 1, 1))
+    add(mos("XRPM", "lift", "replica_mirror", "VDDA", "VDDA", PFET, 4, 1, 1))
+    add(mos("XRL", "lift", "lift", "replica", "VSSA", LVT, 40, 0.15, 4, "follower replica, weak at 20 uA"))
+    for index in range(REPLICA_UNITS):
+        add(mos(f"XRU{index}", "replica", "replica", "VSSA", "VSSA", NFET, REPLICA_WIDTH, REPLICA_WIDTH,
+                note="LSB unit scaled down, settles within a nanosecond" if index == 0 else ""))
+    add(mos("XPS", "follower_top", "go", "VDDA", "VDDA", PFET, 20, 0.15, 4, "on while held"))
+    add(mos("XPF", "follower_top", "lift", "vlsb", "VSSA", LVT, 10, 0.15, 1, "a quarter of XRL, fades out near the final value"))
     add("")
 
     selects = [("b0", "TRIM0", 1), ("b1", "TRIM1", 2), ("b2", "TRIM2", 4)]
@@ -219,9 +248,9 @@ def trim():
         low = label.lower()
         dac = f"dac_{low}"
         add(f"* {label} DAC")
-        add(f"* fixed part, {FIXED_UNITS} vbn units")
+        add(f"* fixed part, {FIXED_UNITS} LSB units")
         for index in range(FIXED_UNITS):
-            add(mos(f"XF{label}{index:02d}", dac, "vbn", "VSSA", "VSSA", NFET, 2, 1, 1))
+            add(unit(f"XF{label}{index:02d}", dac))
         add("* binary bits 0 to 2, then seven equal segments of eight LSB units")
         for name, gate, count in selects:
             node = f"{name}_{low}"

@@ -49,6 +49,18 @@ proc read_netlist {path cell} {
 set devices [read_netlist $root/circuits/gamil_core.spice gamil_core]
 set ports [dict get $devices _ports]
 dict unset devices _ports
+
+# The tail is repeated vbn units in the netlist and is drawn as one device of as many fingers.
+set tail_names [lsort [lsearch -all -inline -glob [dict keys $devices] XMJT*]]
+set tail [dict get $devices [lindex $tail_names 0]]
+set tail_width 0.0
+foreach name $tail_names {
+    set tail_width [expr {$tail_width + [dict get $devices $name parameters w]}]
+    dict unset devices $name
+}
+dict set tail parameters w $tail_width
+dict set tail parameters nf [llength $tail_names]
+dict set devices XMJT $tail
 set drawn [dict create]
 
 # PRIMITIVES
