@@ -4,8 +4,10 @@ import measure
 import session
 
 # The code steps through 0 to 63 in one run. Each code holds for SEGMENT, and its frequency is taken
-# over the last MEASURE of it, once the oscillator has followed the new trim current.
-START = 100e-9
+# over the last MEASURE of it, once the oscillator has followed the new trim current. Code 0 holds
+# until START; without REF the release timer lets the core go about 100 ns after EN at ss, so the
+# first window must end well after that.
+START = 200e-9
 SEGMENT = 50e-9
 MEASURE = 30e-9
 EDGE = 100e-12
