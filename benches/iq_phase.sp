@@ -4,7 +4,7 @@ Gamil I/Q phase error at the buffer outputs, locked at the code nearest 200 MHz 
 .include $ROOT/benches/trim_code.spice
 
 * One fixed code for every sample and corner, so no sample is trimmed on its own.
-.param code=27
+.param code=25
 
 .control
 set num_threads=1
