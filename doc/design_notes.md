@@ -25,9 +25,9 @@ The oscillator is three cells, all typed out by `circuits/gamil_core.py`:
 
 | cell | contents |
 |---|---|
-| gamil_core | the two integrator stages, the injection pair and its tail (to be drawn) |
+| gamil_core | the two integrator stages, the injection pair and its tail (drawn by `layout/gamil_core.tcl`) |
 | gamil_inject | REF coupling, injection gate bias, TEST gating |
-| gamil_trim | trim DACs, their LSB bias, the thermometer decode, the run buffer, the hold steering and the kicks |
+| gamil_trim | trim DACs, their LSB bias and precharge, the thermometer decode, the run buffer, the hold steering and the kicks |
 
 ### Hold and release
 
@@ -37,102 +37,162 @@ running values, and a kick of about 3% of the stage tail (a vbn unit at 0.6 of i
 and oqn low. In that state the Q outputs already push the I stage over and the I outputs hold the Q
 stage, so the first transition after release is the I stage falling and the core starts on its limit
 cycle. `run` enters through a minimum inverter (about 6 fF). The tune-side steering gate (`go`) turns
-on one stage before the dummy gate (`hold`) turns off, so the DAC nodes never lose their path. In
-this tree `run` is tied to bias-good until the release flip-flops are in place.
+on one stage before the dummy gate (`hold`) turns off, so the DAC nodes never lose their path. `run`
+comes from the release cell.
+
+### Trim DAC
+
+Every current in the DAC is a multiple of one LSB unit, an NMOS of W=2 um and L=2 um on the gate line
+vlsb. Each of the two DACs has:
+
+| part | units | switched by |
+|---|---|---|
+| fixed part | 97 | always on |
+| bits 0 to 2 | 1, 2, 4 | TRIM0 to TRIM2 |
+| segments 1 to 7 | 8 each | thermometer decode of TRIM5 to TRIM3 |
+
+Because the fixed part is made of the same unit, the fixed-to-LSB ratio, and with it the trim step as a
+share of f, does not depend on the value of vlsb. The step then varies with corner only through the
+slope of f against the tune current, which is steeper at ff than at ss.
+
+vlsb comes from a bank of 106 diode-connected units fed by 24 vbn units through a PMOS mirror, about
+2 uA a unit at typical. The feeders sit under an LVT cascode on vbn, and the injection tail is 40
+separate vbn units (see the failures below). These two keep Itune over Ilevel close to its typical
+value across process, which is most of what narrowed the spread.
+
+The bank alone cannot settle the gate line before release. The line carries 426 units, and by hand a
+unit's gate charge over its own current is about 8 ns, so even a bank as large as both DACs would slew
+for more than 15 ns after vbn is up. While `run` is low, an LVT follower pulls vlsb up. Its gate is a
+replica of the bank made of thirteen small diodes (W=0.5 um, L=0.5 um) on two vbn units, which settles
+within a few ns, and the follower fades out near the final value. `go` opens its drain at release.
+Scratch runs of the whole macro (schematic, code 32, no REF, so the release timer sets the release)
+give vlsb against its final value:
+
+| corner | bias-good after EN | at bias-good | bias-good + 5 ns | at release | release + 5 ns | release + 20 ns | follower peak |
+|---|---|---|---|---|---|---|---|
+| tt_25C_1v80 | 28.3 ns | -36.8 mV | -1.7 mV | +5.7 mV | +1.3 mV | +0.1 mV | 0.64 mA |
+| ss_n40C_1v62 | 60.5 ns | +4.1 mV | +5.6 mV | +4.4 mV | +1.5 mV | -0.2 mV | 0.39 mA |
+| ff_85C_1v98 | 19.5 ns | -52.2 mV | +2.1 mV | +9.6 mV | +1.3 mV | +0.1 mV | 0.84 mA |
+
+With REF the release comes about 5 ns after bias-good, where vlsb is within 6 mV. The follower keeps
+a few uA at the replica's value, so a long hold leaves vlsb up to 10 mV high, and the bank takes it
+back with a time constant of about 4 ns after release, so the first cycles after release run with a
+slightly high tune current.
 
 ### Frequency spread
 
-We split the spread of f(32) into its causes with scratch decks of the whole macro before the cells
-were split (schematic, free running, TEST high, one corner file changed at a time from typical):
+f(32) is set by RL and the plates, by the MOS capacitance on the outputs, and by Itune over Ilevel
+(Ilevel is half the injection tail). We split its spread into causes with scratch runs of the whole
+macro at code 32 (schematic, free running, TEST high, one corner file or condition changed at a time
+from typical, measured over ten periods after 150 ns):
 
-| case | f(32), MHz | against typical |
-|---|---|---|
-| typical | 204.8 | 1 |
-| R high / low | 181.2 / 237.5 | 0.885 / 1.159 |
-| C high / low | 186.0 / 226.4 | 0.908 / 1.106 |
-| MOS ss / ff | 189.8 / 224.8 | 0.927 / 1.098 |
-| -40 C / 85 C | 205.3 / 200.1 | 1.003 / 0.977 |
-| 1.62 V / 1.98 V | 201.3 / 207.7 | 0.983 / 1.014 |
-| ss_n40C_1v62 (R and C high) | 147.2 | 0.719 |
-| ff_85C_1v98 (R and C low) | 281.8 | 1.376 |
-| ff, 85 C, 1.62 V, R and C low | 272.6 | 1.331 |
-| ff, 85 C, 1.98 V, R and C high | 179.5 | 0.877 |
-| ss, -40 C, 1.62 V, R and C low | 239.0 | 1.167 |
+| case | f(32), MHz | against typical | Itune/Ilevel against typical |
+|---|---|---|---|
+| typical | 212.9 | 1 | 1 (1.320) |
+| R high / low | 188.7 / 245.9 | 0.887 / 1.155 | +0.7% / -0.9% |
+| C high / low | 193.1 / 235.7 | 0.907 / 1.107 | +0.1% / 0.0% |
+| MOS ss / ff | 207.9 / 223.4 | 0.977 / 1.049 | -0.9% / +0.9% |
+| -40 C / 85 C | 218.6 / 205.5 | 1.027 / 0.965 | +1.2% / -1.4% |
+| 1.62 V / 1.98 V | 207.5 / 216.7 | 0.975 / 1.018 | -0.8% / +0.5% |
+| ss_n40C_1v62 (R and C high) | 164.5 | 0.773 | 0.0% |
+| ff_85C_1v98 (R and C low) | 277.3 | 1.303 | -1.2% |
+| ff, 85 C, 1.62 V, R and C low | 262.2 | 1.232 | -3.5% |
+| ff, 85 C, 1.80 V, R and C high | 173.1 | 0.813 | +0.5% |
+| ss, -40 C, 1.80 V, R and C low | 271.6 | 1.276 | -0.4% |
+| ss, -40 C, 1.62 V, R and C typical | 204.5 | 0.961 | -0.7% |
 
-The highest-to-lowest ratio is 1.91. R and C alone give 1.60, so process, temperature and supply
-together must stay within 1.13 to meet 1.80. About half of the MOS share is the trim current ratio
-itself: in the same decks Itune over the injection tail current is 0.655 at typical, 4.3% lower
-with ss devices and 4.7% higher with ff devices, 2.2% lower at -40 C and 0.7% higher at 85 C. The
-fixed part of the DAC and the injection tail are both vbn units, but at different drain voltages,
-and the LSB part comes through its own mirror.
+The highest-to-lowest ratio over the three corners and the four crossings is now 1.69 (277.3 MHz at
+ff_85C_1v98 against 164.5 MHz at ss_n40C_1v62), against 1.91 before. R and C alone still give 1.59, so
+process, temperature and supply together now take 1.06. Most of the gain came from Itune over
+Ilevel, which moved by -4.3% at ss and +4.7% at ff before and now moves by under 1%. The wide tail
+device was the main cause (see the failures below). We kept the device and junction share of the
+integrating capacitance as it was, because the MIM plates move by about 11% with the C corner, more
+than that share moves with process, so shrinking it would widen the C part of the spread.
 
-Note that with the corner pairing of the sign-off (ss cold, ff hot) the resistor's temperature
-coefficient of +0.05%/K narrows the spread, because it lowers f at the fast, hot corner and raises it
-at the slow, cold one. Cancelling it keeps a trimmed part on frequency over temperature but widens
-the corner ratio by about 6%, which the MOS share then has to give back.
+The `trim` bench (schematic) gives:
+
+| corner | f(32), MHz | f(0) to f(63), MHz | down, up | largest step | first and last step | code nearest 200 MHz |
+|---|---|---|---|---|---|---|
+| tt_25C_1v80 | 212.35 | 153.1 to 270.7 | 27.9%, 27.5% | 0.892% | 0.813%, 0.885% | 25 (199.24 MHz) |
+| ss_n40C_1v62 | 164.39 | 123.0 to 204.3 | 25.2%, 24.3% | 0.798% | 0.771%, 0.776% | 60 (200.44 MHz) |
+| ff_85C_1v98 | 276.69 | 192.9 to 360.8 | 30.3%, 30.4% | 0.987% | 0.882%, 0.983% | 3 (200.44 MHz) |
+
+At the crossings the scratch runs above give f(2) and f(61) of 193.2 and 329.3 MHz (ff, 85 C,
+1.62 V), 218.6 MHz at code 61 (ff, 85 C, 1.80 V, R and C high, where f(32) is 173.1 MHz), 202.2
+and 338.5 MHz (ss, -40 C, 1.80 V, R and C low), and 155.6 and 251.4 MHz (ss, -40 C, 1.62 V). Every
+case has a code between 2 and 61 near 200 MHz except ss, -40 C, 1.80 V with R and C low. There code 2
+is 2.2 MHz above 200 MHz, just over one step, so the ss-type corners need a wider range than the
+ss slope of f gives with 97 fixed units. Lowering f by 1% (107 bank units) would bring code 2 there
+to about 200.2 MHz and keep code 61 near 200 MHz at ss_n40C_1v62, but that was not run.
+
+The lock range (`lock_range` bench, schematic) is 4.25% at tt_25C_1v80 (code 25, up 4.25%, down
+4.75%). At ss_n40C_1v62 the bench stops before it measures: without REF the release timer lets the
+core go about 100 ns after EN, and the free-running frequency is taken at the pins from 120 ns, where
+the buffers miss an edge while they start (154.1 MHz at the pins against 164.7 MHz at the core in a
+scratch run at code 32). The same bench read at the core outputs with code 60 (scratch configuration,
+schematic) gives 5.25% on both sides.
 
 ### Failures
 
 - **Large DAC units cannot settle at enable.** A first DAC with 4 um2 units (W=1 um, L=4 um) and the
   fixed part built from the same unit puts about 340 units, 8 to 9 pF, on the LSB gate line. Fed by the
   20 uA LSB bias, that line reached only 0.69 V of its 0.75 V 190 ns after EN in a scratch run of the
-  whole macro at typical (schematic), against 20 ns for every RC on the enable path. Charging it within
-  20 ns takes several hundred uA, and a plain diode bank settles with C over gm of the diodes, about
-  50 ns with nine diodes. That DAC was dropped. The landed DAC keeps the 1 um by 1 um LSB unit and the
-  vbn-unit fixed part, with thermometer upper bits. The fix is a DAC whose step accuracy does not hang
-  on the gate line, for example vbn units split by large matched cascode dividers, whose common gate
-  can be driven hard because its value does not set the current.
-- **LSB line slow already with 1 um units.** In the same scratch run with 1 um units, vlsb is at
-  0.49 V of its final 0.72 V when bias-good rises (27.5 ns after EN) and settles about 45 ns after EN,
-  so the first cycles after release run with a short trim current. Not fixed yet.
-- **Core tails not up at bias-good.** In the same run vinj, the injection gate bias, is at 0.85 V of
-  its final 1.27 V when bias-good rises, so the ML tails carry a fraction of their current and the
-  held core is barely latched (9 mV between oip and oin) when `run` follows bias-good. The release
-  must wait for vinj, through bias-good or the release timer. Not fixed yet.
+  whole macro at typical (schematic). A plain diode bank cannot fix this within the supply budget,
+  because each unit's gate charge over its own current is about 8 ns, so the line slews for at least
+  that long times the ratio of all units to bank units. Fixed by the precharge follower described
+  above, with W=2 um, L=2 um units for a lower gate voltage and more follower headroom.
+- **Precharge follower left vlsb high.** With the replica made of full LSB units, the replica itself
+  slewed as slowly as the line, and vlsb was 19 mV short 5 ns after bias-good at typical. With small
+  replica diodes and a follower half as wide as the replica diode, vlsb overshot its final value by
+  11 mV at release (typical, scratch). The follower is now a quarter of the replica diode and the
+  replica has thirteen diodes, which leaves the overshoot in the table above. Not fully fixed. A
+  follower that fades out exactly at the bank's value needs a replica that tracks the bank over
+  process, which small diodes do not.
+- **Wide tail drifted against the vbn units.** The injection tail, one W=80 um device, carried 7.1%
+  more per unit than a W=2 um vbn unit at typical, 16.9% more at ss_n40C_1v62 and 2.9% more at
+  ff_85C_1v98, and drew 8 fingers of 10 um. As 40 fingers of 2 um the difference was still +2.2% at ss
+  and -2.2% at ff in a DC deck, because the kit's corner shifts follow the drawn width. The tail is now
+  40 separate W=2 um instances in the netlist, drawn as one 40-finger device.
+- **Cascode on vbn cannot reach the tail's drain voltage.** The cascode on the feeders was meant to put
+  their drains at the injection tail's 0.41 V. With its gate on vbn even a wide LVT device leaves them
+  at 0.19 V at typical and 0.15 V at ss_n40C_1v62. A lower cascode bias is not available inside
+  gamil_trim. Without the cascode the PMOS diode put the feeders at 0.26 V to 0.57 V across corners
+  and the spread grew to 1.92, so the cascode stays.
+- **Trim range and step pull against each other.** The slope of f against the tune current is about
+  1.0 at ss_n40C_1v62 (steps flat at 0.80%) and about 1.26 at ff_85C_1v98 (steps growing from 0.76%
+  to 0.99%). With the fixed-to-LSB ratio now the same at every corner, no fixed part meets both the
+  25% up range at ss and the 1% step at ff. We chose 97 fixed units, which meets the step at every
+  corner and leaves the up range at ss at 24.3%. A smaller tail for a higher Itune over Ilevel (34
+  units) lowered the slope but widened the spread to 1.76 and cut the range at ss to 22.8%.
+- **Core spread wider than planned.** The plan put f(32) between 0.82x and 1.28x of typical. The
+  first cut gave 0.72x at ss_n40C_1v62 and 1.38x at ff_85C_1v98 in the `trim` bench, a ratio of 1.91
+  over corners and crossings, and code 63 stopped at 184.6 MHz at ss. The causes and the fix are in
+  the spread table above.
+- **Fixed-to-LSB ratio moved with corner.** With a fixed part of vbn units and a 1 um by 1 um LSB, the
+  ratio drifted +7.6% at ss and -4.3% at ff from drain-voltage differences in the L=1 um mirrors, and
+  the largest step at ff_85C_1v98 was 1.01%. The fixed part is now made of LSB units.
+- **Trim steps under mismatch.** With 1 um by 1 um units and binary upper bits, the `trim_major` bench
+  (schematic, 30 mismatch samples at typical) gave worst steps of 0.50% to 1.55%, and 15 samples
+  exceeded 1%. With 4 um2 units and thermometer segments it gives MAJOR_RESULT
 - **Cross pair sources too low at ss.** The first cut (ML W=10 um at 20 uA/um, RL 1.5 kOhm) put the
   ML sources at 0.29 V at ss_n40C_1v62, which left no room for the injection pair and its tail. ML
   was widened to W=60 um and RL lowered to 1.04 kOhm, which raised the sources to 0.50 V in the core's
   own bench. At ss the injection device and its tail then keep about 83 mV above Vdsat each, short of
   the 100 mV aimed for.
 - **Narrow LSB units drifted against vbn.** LSB units of W=0.5 um moved by 12% against the W=2 um vbn
-  units across corners, which moved the trim step with them. A local LSB bias (two vbn units turned
-  round by a PMOS mirror into nine diode-connected LSB units) now feeds LSB units of 1 um. Feeding the
-  LSB diodes straight from NMOS units settled at zero current, so the PMOS turn-round is needed.
+  units across corners, which moved the trim step with them. Feeding the LSB diodes straight from NMOS
+  units settled at zero current, so the PMOS turn-round is needed.
 - **Equal DAC switches starved the MSB.** Equal-width switches left the MSB units with 76 mV less
   drain voltage, and the 31 to 32 step fell to 0.16%. Switch widths now scale with the bit weight.
 - **Transmission gate ate the reference.** A transmission gate between the coupling plates and the
   injection gate passed only 57% of REF, because of its on-resistance against the gate load. The
   switches now sit on the REF side of the plates, at the pin's DC level.
-- **Fixed-to-LSB ratio moves with corner.** It drifts +7.6% at ss and -4.3% at ff, from drain-voltage
-  differences in the L=1 um mirrors, and moves the trim step with it. Not fixed yet.
-
-- **Core spread wider than planned.** The plan put f(32) between 0.82x and 1.28x of typical across
-  corners. The whole macro in the `trim` bench gives 147.1 MHz at ss_n40C_1v62 and 281.3 MHz at
-  ff_85C_1v98 against 204.3 MHz at typical, 0.72x to 1.38x. The plan counted RL and the MIM plates
-  only. The whole macro adds the gate and junction capacitance of the cross pairs and the buffer
-  inputs, which moves with process. The split between the causes is in the table above. Code
-  63 stops at 184.6 MHz at ss, so the macro cannot reach 200 MHz there and the `system` bench does not
-  lock at that corner. Not fixed yet. The fix is to shrink the parasitic share of the integrating
-  capacitance (cross pairs at a higher current density, larger plates) and to widen the trim range.
-- **Trim step above 1% at ff.** At ff_85C_1v98 the largest step of the `trim` bench is 1.02%, from the
-  drift of the fixed-to-LSB ratio described above. With the held core and thermometer segments the
-  `trim` bench (schematic) gives:
-
-  | corner | f(32), MHz | f(0) to f(63), MHz | largest step | first and last step |
-  |---|---|---|---|---|
-  | tt_25C_1v80 | 204.8 | 146.7 to 263.2 | 0.928% | 0.767%, 0.927% |
-  | ss_n40C_1v62 | 146.8 | 108.8 to 184.1 | 0.829% | 0.698%, 0.821% |
-  | ff_85C_1v98 | 282.5 | 196.5 to 370.0 | 1.010% | 0.808%, 1.008% |
-
-  The steps grow along the code, so the first-to-last ratio is 1.21 against the 1.08 budget, and the
-  last steps at ff still miss 1%. The fixed part is still vbn units. Not fixed yet.
-- **Trim steps under mismatch.** The `trim_major` bench (schematic, 30 mismatch samples at typical)
-  gives worst steps from 0.50% to 1.55% at the 15 to 16, 31 to 32 and 47 to 48 transitions, against
-  a nominal 0.94%, and 15 samples exceed 1%. The worst step spreads by about 0.24% of f(32) (one
-  sigma), a quarter of an LSB. The LSB units are 1 um by 1 um, and the binary upper bits switched up
-  to 63 units at once. The upper three bits are now seven thermometer segments of eight units
-  (static CMOS decode in gamil_trim), so a major transition (7 to 8, 15 to 16 and so on) switches 15
-  units. The units are still 1 um by 1 um, for the settling reason above. Not fixed yet.
+- **Core tails not up at bias-good.** In a scratch run of the whole macro before the release cell,
+  vinj was at 0.85 V of its final 1.27 V when bias-good rose, so the held core was barely latched
+  (9 mV between oip and oin). The release cell now waits for the reference edges or its timer.
+- **Trim bench measured code 0 during start-up.** Without REF the release timer lets the core go about
+  100 ns after EN at ss_n40C_1v62, inside the first measuring window, which raised f(0) and cut the
+  down range by about 1%. The `trim` bench now holds code 0 until 200 ns.
 
 ## Bias and reference slicer
 
