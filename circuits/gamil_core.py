@@ -214,11 +214,11 @@ def trim():
     add(f"* {FEEDERS} vbn units feed {BANK_UNITS} diode-connected LSB units through a PMOS mirror, so an LSB is")
     add(f"* {FEEDERS}/{BANK_UNITS} of a vbn unit. The fixed part and the switched bits are the same unit, so the")
     add("* step does not depend on the bank; the bank only sets vlsb and is sized to settle fast.")
-    add("* The feeders sit under a cascode on vbn, so their drains stay near the injection tail's and")
-    add("* the tune current tracks the level current over process.")
+    add("* The feeders sit under an LVT cascode on vbn. Without it the PMOS diode sets their drains,")
+    add("* which swing from 0.26 V to 0.57 V over corners and move the tune current against the tail.")
     for index in range(FEEDERS):
         add(mos(f"XLF{index:02d}", "feed", "vbn", "VSSA", "VSSA", NFET, 2, 1, 1, "vbn unit"))
-    add(mos("XLC", "lsb_mirror", "vbn", "feed", "VSSA", LVT, 120, 0.5, 12, "cascode, drops the feeders to about the tail's drain voltage"))
+    add(mos("XLC", "lsb_mirror", "vbn", "feed", "VSSA", LVT, 120, 0.5, 12, "cascode, holds the feeder drains near 0.19 V"))
     add(mos("XLPD", "lsb_mirror", "lsb_mirror", "VDDA", "VDDA", PFET, 48, 1, 12, "240 uA at a low overdrive"))
     add(mos("XLPM", "vlsb", "lsb_mirror", "VDDA", "VDDA", PFET, 48, 1, 12, "matches XLPD"))
     for index in range(BANK_UNITS):
@@ -237,7 +237,7 @@ def trim():
     add(mos("XRL", "lift", "lift", "replica", "VSSA", LVT, 40, 0.15, 4, "follower replica, weak at 20 uA"))
     for index in range(REPLICA_UNITS):
         add(mos(f"XRU{index}", "replica", "replica", "VSSA", "VSSA", NFET, REPLICA_WIDTH, REPLICA_WIDTH,
-                note="LSB unit scaled down, settles within a nanosecond" if index == 0 else ""))
+                note="small diodes, the replica settles in a few ns" if index == 0 else ""))
     add(mos("XPS", "follower_top", "go", "VDDA", "VDDA", PFET, 20, 0.15, 4, "on while held"))
     add(mos("XPF", "follower_top", "lift", "vlsb", "VSSA", LVT, 10, 0.15, 1, "a quarter of XRL, fades out near the final value"))
     add("")
