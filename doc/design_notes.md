@@ -173,7 +173,13 @@ schematic) gives 5.25% on both sides.
   the largest step at ff_85C_1v98 was 1.01%. The fixed part is now made of LSB units.
 - **Trim steps under mismatch.** With 1 um by 1 um units and binary upper bits, the `trim_major` bench
   (schematic, 30 mismatch samples at typical) gave worst steps of 0.50% to 1.55%, and 15 samples
-  exceeded 1%. With 4 um2 units and thermometer segments it gives MAJOR_RESULT
+  exceeded 1%. With 4 um2 units (W=2 um, L=2 um) and thermometer segments the same bench was stopped
+  after 20 of its 30 samples for lack of time. Of those, 5 exceed 1% and the worst is 1.11% (at 31 to
+  32), against nominal major steps of 0.875% to 0.892% in the `trim` bench at typical. The sigma of a
+  major step is 0.054% to 0.094% of f(32), so three sigma is 0.16% to 0.28% against the 0.1% aimed
+  for. Not fixed. The unit runs in moderate inversion. A W=1 um, L=4 um unit of the same area would
+  run at about twice the overdrive and should roughly halve the spread (by hand, not run), at the cost
+  of about 0.15 V more on vlsb, which the precharge follower and the DAC switches would have to give.
 - **Cross pair sources too low at ss.** The first cut (ML W=10 um at 20 uA/um, RL 1.5 kOhm) put the
   ML sources at 0.29 V at ss_n40C_1v62, which left no room for the injection pair and its tail. ML
   was widened to W=60 um and RL lowered to 1.04 kOhm, which raised the sources to 0.50 V in the core's
