@@ -114,8 +114,10 @@ def probe_edges(table, start):
 
 # FREE-RUNNING FREQUENCY
 
-FREE_STOP = 220e-9
-FREE_START = 120e-9
+# Without REF the release timer frees the core about 100 ns after EN at ss_n40C_1v62, and the
+# self-biased buffer inputs need a few tens of ns more before every edge reaches the pins.
+FREE_STOP = 280e-9
+FREE_START = 200e-9
 TARGET = 200e6
 
 

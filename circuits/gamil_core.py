@@ -161,8 +161,17 @@ def slow_inverter(name, output, node_in):
     return inverter(name, output, node_in, 0.5, 1, pmos_length=0.5, nmos_length=0.5)
 
 
-def unit(name, drain, gate="vlsb"):
-    return mos(name, drain, gate, "VSSA", "VSSA", NFET, UNIT_WIDTH, UNIT_LENGTH)
+def units(name, drain, count, gate="vlsb", width=UNIT_WIDTH, length=UNIT_LENGTH, note=""):
+    """count parallel units as one instance with m and mult.
+
+    m repeats the unit, so its corner behaviour is that of one unit, and mult scales the kit's
+    mismatch term by 1/sqrt(count), which is the statistics of the group's summed current. Only
+    groups that always switch together are merged this way.
+    """
+    line = mos(name, drain, gate, "VSSA", "VSSA", NFET, width, length)
+    if count > 1:
+        line += f" mult={count} m={count}"
+    return line + (f" ; {note}" if note else "")
 
 
 def trim():
@@ -216,28 +225,24 @@ def trim():
     add("* step does not depend on the bank; the bank only sets vlsb and is sized to settle fast.")
     add("* The feeders sit under an LVT cascode on vbn. Without it the PMOS diode sets their drains,")
     add("* which swing from 0.26 V to 0.57 V over corners and move the tune current against the tail.")
-    for index in range(FEEDERS):
-        add(mos(f"XLF{index:02d}", "feed", "vbn", "VSSA", "VSSA", NFET, 2, 1, 1, "vbn unit"))
+    add(units("XLF", "feed", FEEDERS, gate="vbn", width=2, length=1, note="vbn units"))
     add(mos("XLC", "lsb_mirror", "vbn", "feed", "VSSA", LVT, 120, 0.5, 12, "cascode, holds the feeder drains near 0.19 V"))
     add(mos("XLPD", "lsb_mirror", "lsb_mirror", "VDDA", "VDDA", PFET, 48, 1, 12, "240 uA at a low overdrive"))
     add(mos("XLPM", "vlsb", "lsb_mirror", "VDDA", "VDDA", PFET, 48, 1, 12, "matches XLPD"))
-    for index in range(BANK_UNITS):
-        add(unit(f"XLD{index:02d}", "vlsb"))
+    add(units("XLD", "vlsb", BANK_UNITS))
     add("")
 
     add("* LSB PRECHARGE")
     add("* The bank alone slews the gate line for longer than the bias takes to come up. While held,")
     add("* a follower from a small replica of the bank pulls vlsb up hard and fades out near its final")
     add("* value; go opens its drain at release.")
-    for index in range(REPLICA_FEEDERS):
-        add(mos(f"XRF{index}", "replica_feed", "vbn", "VSSA", "VSSA", NFET, 2, 1, 1, "vbn unit"))
+    add(units("XRF", "replica_feed", REPLICA_FEEDERS, gate="vbn", width=2, length=1, note="vbn units"))
     add(mos("XRC", "replica_mirror", "vbn", "replica_feed", "VSSA", LVT, 10, 0.5, 1, "same density as XLC"))
     add(mos("XRPD", "replica_mirror", "replica_mirror", "VDDA", "VDDA", PFET, 4, 1, 1))
     add(mos("XRPM", "lift", "replica_mirror", "VDDA", "VDDA", PFET, 4, 1, 1))
     add(mos("XRL", "lift", "lift", "replica", "VSSA", LVT, 40, 0.15, 4, "follower replica, weak at 20 uA"))
-    for index in range(REPLICA_UNITS):
-        add(mos(f"XRU{index}", "replica", "replica", "VSSA", "VSSA", NFET, REPLICA_WIDTH, REPLICA_WIDTH,
-                note="small diodes, the replica settles in a few ns" if index == 0 else ""))
+    add(units("XRU", "replica", REPLICA_UNITS, gate="replica", width=REPLICA_WIDTH, length=REPLICA_WIDTH,
+              note="small diodes, the replica settles in a few ns"))
     add(mos("XPS", "follower_top", "go", "VDDA", "VDDA", PFET, 20, 0.15, 4, "on while held"))
     add(mos("XPF", "follower_top", "lift", "vlsb", "VSSA", LVT, 10, 0.15, 1, "a quarter of XRL, fades out near the final value"))
     add("")
@@ -249,13 +254,11 @@ def trim():
         dac = f"dac_{low}"
         add(f"* {label} DAC")
         add(f"* fixed part, {FIXED_UNITS} LSB units")
-        for index in range(FIXED_UNITS):
-            add(unit(f"XF{label}{index:02d}", dac))
+        add(units(f"XF{label}", dac, FIXED_UNITS))
         add("* binary bits 0 to 2, then seven equal segments of eight LSB units")
         for name, gate, count in selects:
             node = f"{name}_{low}"
-            for index in range(count):
-                add(unit(f"XU{label}{name}_{index}", node))
+            add(units(f"XU{label}{name}", node, count))
             add(mos(f"XS{label}{name}", dac, gate, node, "VSSA", NFET, SWITCH_PER_UNIT * count, 0.15, 1,
                     "scaled with its units, same drop on every switch"))
         add("")

@@ -52,10 +52,15 @@ def test_every_trim_unit_is_the_same_device():
 
 
 def test_fixed_part_and_bits_count_in_units():
-    units = [nodes[0] for name, nodes, parameters in devices("gamil_trim")
-             if nodes[1] == "vlsb" and name.startswith(("XFI", "XUI"))]
-    assert units.count("dac_i") == 97
-    assert len(units) == 97 + 63
+    units = {}
+    for name, nodes, parameters in devices("gamil_trim"):
+        if nodes[1] == "vlsb" and name.startswith(("XFI", "XUI")):
+            count = int(parameters.get("m", "1"))
+            assert parameters.get("mult", "1") == str(count)
+            units[nodes[0]] = units.get(nodes[0], 0) + count
+    assert units["dac_i"] == 97
+    assert sum(units.values()) == 97 + 63
+    assert sorted(units.values()) == sorted([97, 1, 2, 4] + [8] * 7)
 
 
 def test_injection_tail_is_separate_vbn_units():
