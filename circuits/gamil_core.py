@@ -9,9 +9,10 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 
 # SIZES
-RL_LENGTH = 3.3
+RL_WIDTH = 2.85
+RL_LENGTH = 7.85
 RL_OHM = "1.04k"
-PLATE = 20.6
+PLATE = 19.4
 ML_WIDTH = 60
 MX_WIDTH = 40
 RB_LENGTH = 7.46
@@ -21,8 +22,8 @@ COUPLE_PLATE = 22
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
 UNIT_WIDTH = 2
 UNIT_LENGTH = 2
-FEEDERS = 24
-BANK_UNITS = 106
+FEEDERS = 12
+BANK_UNITS = 53
 REPLICA_FEEDERS = 2
 REPLICA_UNITS = 13
 REPLICA_WIDTH = 0.5
@@ -64,11 +65,11 @@ def core():
         if label == "Q":
             add("* Crossed drive from the I outputs, so QP lags IP by 90 degrees.")
         for side, node in (("P", outp), ("N", outn)):
-            add(f"XRL{label}{side} VDDA {node} VSSA {RES} W=1.41 L={fmt(RL_LENGTH)} ; "
-                f"{RL_OHM} ohm, gmL RL of 1.5 at ff 85 C")
+            add(f"XRL{label}{side} VDDA {node} VSSA {RES} W={fmt(RL_WIDTH)} L={fmt(RL_LENGTH)} ; "
+                f"{RL_OHM} ohm, gmL RL of 1.5 at ff 85 C, wide because the head term sets its mismatch")
         for side, node in (("P", outp), ("N", outn)):
             add(f"XC{label}{side} {node} VDDA {MIM} W={fmt(PLATE)} L={fmt(PLATE)} ; "
-                "one unit plate sets f with RL")
+                "sets f with RL and the drawn core's wiring, about 100 fF a node")
         add(mos(f"XML{label}P", outp, outn, tail, "VSSA", NFET, ML_WIDTH, 0.15, ML_WIDTH // 10,
                 "cross pair, wide for gm/ID and a low source drop"))
         add(mos(f"XML{label}N", outn, outp, tail, "VSSA", NFET, ML_WIDTH, 0.15, ML_WIDTH // 10,
@@ -226,9 +227,9 @@ def trim():
     add("* The feeders sit under an LVT cascode on vbn. Without it the PMOS diode sets their drains,")
     add("* which swing from 0.26 V to 0.57 V over corners and move the tune current against the tail.")
     add(units("XLF", "feed", FEEDERS, gate="vbn", width=2, length=1, note="vbn units"))
-    add(mos("XLC", "lsb_mirror", "vbn", "feed", "VSSA", LVT, 120, 0.5, 12, "cascode, holds the feeder drains near 0.19 V"))
-    add(mos("XLPD", "lsb_mirror", "lsb_mirror", "VDDA", "VDDA", PFET, 48, 1, 12, "240 uA at a low overdrive"))
-    add(mos("XLPM", "vlsb", "lsb_mirror", "VDDA", "VDDA", PFET, 48, 1, 12, "matches XLPD"))
+    add(mos("XLC", "lsb_mirror", "vbn", "feed", "VSSA", LVT, 60, 0.5, 6, "cascode, holds the feeder drains near 0.19 V"))
+    add(mos("XLPD", "lsb_mirror", "lsb_mirror", "VDDA", "VDDA", PFET, 96, 2, 24, "120 uA, 192 um2 for a 0.4 mV offset sigma"))
+    add(mos("XLPM", "vlsb", "lsb_mirror", "VDDA", "VDDA", PFET, 96, 2, 24, "matches XLPD"))
     add(units("XLD", "vlsb", BANK_UNITS))
     add("")
 
