@@ -2,12 +2,12 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work started (rows 1 to 9), and row 10
-was met while building the self-test logic. The first whole circuit was then run at three corners and 30 mismatch samples, its waveforms and logic were read
-side by side (rows 11 to 17), and the revised plan was worked by hand and with an Adler integration
-(rows 18 to 22). Rows 23 onwards are cases met while building the revision. Each finding had a
-concrete failing case. The table keeps the
-case, its severity, the fix taken into the plan and the test or run that covers it. Where that test has
-not run yet, the last column says so.
+was met while building the self-test logic. The first whole circuit was then run at three corners and
+30 mismatch samples and its waveforms and logic were read side by side (rows 11 to 17), and the
+revised plan was worked by hand and with an Adler integration (rows 18 to 22). Rows 23 onwards are
+cases met while building the revision. Each finding had a concrete failing case. The table keeps the
+case, its severity, the fix and the test or run that covers it. Where that test has not run yet, or
+still fails, the last column says so, and the row stands in the pending list of the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -93,3 +93,111 @@ not run yet, the last column says so.
      - ``tests/rtl/window_phase_tb.sv`` in ``make check``: locked clocks with 15 ps of edge jitter at 32
        relative phases and 8 enable instants must count exactly 512 in every window. Capturing on one
        fixed edge fails 1 or 13 of the 256 runs.
+   * - 11
+     - With a free start the core's phase at the end of start-up is set by the kick, not by the
+       reference. At typical the grid gave 131.7 ns and a phase 0.35 degrees away gave 182.9 ns, so the
+       worst lock time had no bound.
+     - Serious
+     - Phase-aligned start. The held core (a kick on each stage, DAC currents steered into a dummy
+       drain) is released by the second of two transistor flip-flops that sample bias-good on
+       ``ref_clk``, with a timer when no reference is present.
+     - ``lock_time`` at every corner: 64 enable instants uniformly over one reference period for each
+       offset sign, every interval whose neighbours differ by more than 10 ns refined, worst and spread
+       printed. The lock rows simulate the drawn core's extraction.
+   * - 12
+     - At ss the CML output missed the inverter threshold (margin -1.6 mV), and a 1-in-30 bias sample
+       stopped every output at typical.
+     - Serious
+     - The CML output is AC-coupled into a self-biased inverter, and every current-setting bias device
+       is sized for a 3% current sigma.
+     - ``buffer_margin`` and ``system_frequency`` at every corner, ``iq_phase`` (every sample must
+       toggle), the buffer at the four crossings (design notes). A 27% low bias at ss still stops the
+       outputs (design notes), which is three times the old bias sigma.
+   * - 13
+     - ``error_deg`` was a magnitude, so its sigma read about 0.6 of the signed one, and two samples
+       ran unlocked at code 32.
+     - Serious
+     - Signed error, one fixed code nearest 200 MHz at typical, and an unlocked sample fails.
+     - ``iq_phase`` and ``tests/test_benches.py`` (sign kept, unlocked and missing samples fail).
+   * - 14
+     - f(32) spanned 0.72x to 1.38x across the corners, so code 63 stopped at 184.7 MHz at ss.
+     - Serious
+     - The spread was split into its causes. The injection tail is built from vbn units and the LSB
+       feeders sit under a cascode, so the tune-to-level current ratio moves by under 1% with process.
+     - The ``trim`` rows and ``system_frequency`` at every corner, the crossings in the design notes.
+       The trim range at ss_n40C_1v62 still misses 25% by under 1% and is pending.
+   * - 15
+     - ``lock_range`` and ``lock_time`` printed figures at ss while no output toggled, because they
+       read the core.
+     - Serious
+     - Phase is tracked at IP and IN, and a bench fails when the nearest code lies more than one step
+       from 200 MHz.
+     - The lock benches, and ``tests/test_measure.py`` for the nearest-code rule.
+   * - 16
+     - 15 of 30 samples exceeded 1% at the binary major transitions, worst 1.55%.
+     - Serious
+     - Thermometer upper bits of seven segments of eight units, four times the unit area, the fixed
+       part built from the same unit.
+     - ``trim_step_mismatch`` (``trim_major``, every segment transition, 30 samples). Still open, see
+       the pending list.
+   * - 17
+     - After a reference loss of several microseconds LOCK rises again for about 120 ns on a stale
+       flag while the oscillator is 1% off.
+     - Serious
+     - The watchdog clears the reference-domain lock flag.
+     - Not built yet. The logic bench that runs the sequence is in the pending list.
+   * - 18
+     - A 45-degree start window was impossible and the wrong test, because the stable phase moves by
+       about 30 degrees with the offset sign.
+     - Serious
+     - The window is the distance from Adler's unstable points that still locks in time, and the bench
+       prints the release delay and the delay to the first output crossing.
+     - ``lock_time`` prints ``release_ns`` and ``first_edge_ns`` with the sweep.
+   * - 19
+     - DAC gate lines turned on at release cost about 144 degrees of 2f phase and dip vbn.
+     - Serious
+     - The DAC currents run into a dummy drain while held, and a precharge follower brings the LSB
+       gate line up before release.
+     - ``lock_time`` and the settling table of the LSB line in the design notes.
+   * - 20
+     - One release flip-flop can go metastable when bias-good meets a ``ref_clk`` edge, and a
+       noiseless simulation holds it there.
+     - Serious
+     - Two flip-flops in series, both cleared by EN low or bias-good low.
+     - ``lock_time`` refinement, and the ``release_clear`` and ``release_held_on_ramp`` rows of
+       ``startup``.
+   * - 21
+     - With f(32) at 148 MHz at ss the nearest code was 4.4 steps short of 200 MHz.
+     - Serious
+     - f(32) between 0.785 and 1.41 times 200 MHz at every corner, 200 MHz near code 27 at typical,
+       ``iq_phase`` at one fixed code.
+     - ``trim`` and ``system_frequency`` at every corner. The code nearest 200 MHz is 25 at
+       tt_25C_1v80, 60 at ss_n40C_1v62 and 4 at ff_85C_1v98 (extracted core).
+   * - 22
+     - Self-biased inverters at L = 0.15 um draw 60 to 150 uA each.
+     - Minor
+     - L of 0.7 um and a 0.1 mA budget line.
+     - ``supply`` prints ``inverter_ma`` and ``crowbar_ma``.
+   * - 23
+     - Without a reference the slicer could clock itself from 2f coupled out of the core.
+     - Minor
+     - An amplitude squelch gates ``ref_clk``.
+     - ``no_reference_lock`` (``system_noref``): LOCK must stay low with REF undriven.
+   * - 24
+     - Short EN pulses and power-up with EN high could leave the release state set.
+     - Minor
+     - EN low or bias-good low clears both flip-flops and the timer at once.
+     - ``startup`` with a 5 ns EN pulse and a supply ramp, rows ``release_clear`` and
+       ``release_held_on_ramp``.
+   * - 25
+     - ``powerdown`` read 0.197 uA at typical and 0.015 uA at ff, 85 C, because floating slicer and
+       DAC nodes were still charging after the supply ramp.
+     - Minor
+     - The transient starts at the powered-down operating point.
+     - ``powerdown_settled``: the current in two windows differs by under 0.1 uA at every corner.
+   * - 26
+     - Magic's extraction put the metal 4 over each plate as 38 fF to the bottom plate, which the plate
+       shields and the device model already holds.
+     - Minor
+     - The top-plate via array covers a fifth of the plate.
+     - ``signoff extract`` of the core, figures in the design notes.

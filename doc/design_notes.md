@@ -195,7 +195,8 @@ schematic) gives 5.25% on both sides.
   switches now sit on the REF side of the plates, at the pin's DC level.
 - **Core tails not up at bias-good.** In a scratch run of the whole macro before the release cell,
   vinj was at 0.85 V of its final 1.27 V when bias-good rose, so the held core was barely latched
-  (9 mV between oip and oin). The release cell now waits for the reference edges or its timer.
+  (9 mV between oip and oin). Bias-good now also waits for the boost copies to finish, and the
+  `release_bias_ready` row holds vbn, vinj and vcml within 5% of final when `run` rises.
 - **Trim bench measured code 0 during start-up.** Without REF the release timer lets the core go about
   100 ns after EN at ss_n40C_1v62, inside the first measuring window, which raised f(0) and cut the
   down range by about 1%. The `trim` bench now holds code 0 until 200 ns.
@@ -628,6 +629,45 @@ reference slicer), the DAC switches and the core steering switches, the REF coup
 injection gate resistors, and the clock tap. The DAC LSB count is for code 27, and the sensitivities
 were taken at typical only.
 
+## Integration
+
+The macro's benches simulate the drawn core from its extraction, so the core is centred on it.
+
+- **Extracted wiring lowered f by about 9%.** With the core's schematic sizes (20.6 um plates) the
+  `trim` bench gave f(32) of 212.35 MHz on the schematic and 194.0 MHz with the extracted core at
+  tt_25C_1v80, after the plate fix in the layout notes. The extraction adds about 100 fF to each
+  output, most of it from the pair routing. The plates are now 19.4 um. The same change widened RL
+  to W=2.85 um, L=7.85 um (same 1.04 kOhm at typical), as the I/Q budget below recommends.
+- **Supply current over 3 mA.** With the matched bias and the new DAC the `supply` bench (extracted
+  core) gave 3.115 mA at tt_25C_1v80. A scratch copy with a 0 V source in each block's supply gave,
+  over 350 to 500 ns, 0.680 mA for the bias, 0.465 mA for gamil_trim, 0.922 mA for the core, 0.292 mA
+  for each buffer and 0.444 mA for the slicer. Most of gamil_trim's share was the LSB bank, whose
+  feeders and PMOS mirror carried 240 uA each. The bank is now 53 units fed by 12 vbn units, the
+  same 12/53 ratio, on a PMOS mirror of W=96 um, L=2 um, which keeps the mirror's mismatch share of
+  the tune current below that of the old 48 um2 pair. `supply` then gives 2.909 mA.
+- **Separate DAC units slowed every bench about fivefold.** The 4 um2 units made gamil_trim 560
+  instances, and a 500 ns lock run took about 2 minutes. Units that always switch together (the fixed
+  part, each bit and segment, the bank, the feeders) are now one instance each with `m` and `mult`
+  set to the count. A DC deck at tt, ss and ff gave the same current as the separate units to within
+  the print precision, and 200 instances of each kind in one run with mismatch gave a current sigma
+  10.2 times smaller than one unit's, against the square root of 97 (9.85). A single wide device, or `nf`, is not the same in
+  this kit: at ss a W=194 um, nf=97 device carries 2.3% more than 97 units, because the corner shifts
+  follow the drawn width.
+- **Free-running count started before the ss release.** Without REF the release timer frees the core
+  about 100 ns after EN at ss_n40C_1v62, and the buffers miss edges while their inputs settle. The
+  code search of the lock and system benches now counts from 200 to 280 ns.
+
+With these changes the `trim` bench (extracted core) gives:
+
+| corner | f(32), MHz | down, up | largest step | code nearest 200 MHz |
+|---|---|---|---|---|
+| tt_25C_1v80 | 212.40 | 27.92%, 27.40% | 0.887% | 25 (199.32 MHz) |
+| ss_n40C_1v62 | 165.00 | 24.97%, 24.03% | 0.789% | 60 (200.82 MHz) |
+| ff_85C_1v98 | 273.63 | 30.48%, 30.44% | 0.991% | 4 (200.42 MHz) |
+
+The ratio of the highest to the lowest f(32) at the three corners is 1.66. Both trim ranges at
+ss_n40C_1v62 miss 25%, for the reason given under the trim DAC failures, and stand in the pending list.
+
 ## Layout
 
 The core and its injection pair are drawn by `layout/gamil_core.tcl` from the kit's device
@@ -648,8 +688,8 @@ above a metal 2 bus.
 
 ## Benches
 
-- **Signed I/Q error held to a maximum.** The `iq_phase` bench printed the signed error, so a sample
-  whose Q output lagged by less than 90 degrees met the 1 degree row however far off it was. In the
-  full schematic run at typical, 15 of the 29 samples that oscillated were negative, down to -2.88
-  degrees. The bench now prints the magnitude as `error_deg` and the signed value as
-  `signed_error_deg`, and the measurement tests hold both signs.
+- **Signed I/Q error held to a maximum.** The first `iq_phase` bench printed the signed error, so a
+  sample whose Q output lagged by less than 90 degrees met the 1 degree row however far off it was.
+  It then printed the magnitude, whose sigma reads about 0.6 of the signed one. The row is now a
+  sigma over samples, so the bench prints the signed error as `error_deg`, and a sample that is not
+  locked fails.
