@@ -9,21 +9,22 @@ on the kit's 1.8 V devices, `res_high_po` resistors and `cap_mim_m3_1` capacitor
 logic is SystemVerilog.
 
 ```
- REF 400 MHz, -30 dBm, 50 ohm
+ REF (400 MHz, -30 dBm, 50 ohm)
    |
-   +------------------------------+
-   |                              |
-   v                              v
- +------------------------+   +-----------------+  ref_clk
- | gamil_core             |   | gamil_refslicer |----------+
- |  inj pair -> tail_i    |   +-----------------+          |
- |           -> tail_q    |                                v
- |  I stage  <->  Q stage |--I--> gamil_buf --> IP IN   +----------------+
- |  trim DAC tails        |--Q--> gamil_buf --> QP QN   | gamil_selftest |--> LOCK
- +------------------------+       (osc_clk from I,      | (SystemVerilog)|--> COUNT[9:0], DONE
-   ^ TRIM[5:0]  ^ TEST             dummy tap on Q) ---->+----------------+
-   |            |
- gamil_bias (constant-gm reference, replicas, bias-good, start kick) <-- EN
+   +--> gamil_refslicer --ref_clk--+--> gamil_release --run--------------+
+   |    (amplitude squelch)        |    (two flops, timer)               |
+   |                               +--> gamil_selftest --> LOCK,         v
+   |                                    (SystemVerilog)     COUNT, DONE  gamil_trim <-- TRIM[5:0]
+   |                                         ^ osc_clk                   (DACs, hold steering)
+   |                                         |                           | tune_i, tune_q
+   +--> gamil_inject --gate_i, gate_q--> gamil_core (drawn) <------------+
+                                          |  I          |  Q
+                                          v             v
+                                      gamil_buf     gamil_buf
+                                      IP, IN,       QP, QN
+                                      osc_clk
+
+ EN --> gamil_bias (constant-gm reference, replicas, bias-good) --> every analog block
 ```
 
 ## Results
@@ -83,7 +84,8 @@ keeps the review of the plan.
 
 | folder | contents |
 |---|---|
-| `circuits/` | one subcircuit a block, and the macro netlist `gamil.spice` with its wire estimates |
+| `circuits/` | one subcircuit a block, the generator of the core, trim and injection cells, and the macro netlist `gamil.spice` with its wire estimates |
+| `layout/` | the Magic script that draws the core and its injection pair, and the script that renders its plot |
 | `rtl/` | the self-test logic |
 | `benches/` | ngspice decks, the search benches in Python, and the shared measurement code |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
