@@ -25,23 +25,24 @@ still fails, the last column says so, and the row stands in the pending list of 
      - Core outputs are AC-coupled into CML gates biased from a replica, with the common source near
        0.3 V and a coupling time constant of 5 ns or less.
      - ``system_frequency`` at every corner and the ``buffer_margin`` row (at least 150 mV on both
-       sides) at every corner. Both rows miss at ss_n40C_1v62 on the schematic and stand in the
-       pending list. The crossings are not run yet.
+       sides) at every corner. The threshold crossing still failed at ss, which row 12 fixed with a
+       self-biased inverter.
    * - 2
      - A start kick released with EN decays in about 1 ns, before the loop has gain, so the core starts
        from solver noise, 46 to 150 ns late and different with each tolerance.
      - Serious
      - The kick is about 3% of the I-stage tail and is held until bias-good fires, also from power-on
        with EN high, and gmL RL is at least 1.5 at the weakest corner.
-     - The ``startup`` bench (EN edge and 1 us supply ramp) and the ``start_repeat`` row: the start
-       instant must move by 1 ns or less at a tenfold tighter reltol.
+     - The ``startup`` bench (EN edge, 5 ns EN pulse and 1 us supply ramp) and the ``start_repeat``
+       row: the start instant must move by 1 ns or less at a tenfold tighter reltol. The held core and
+       its release (row 11) replaced the released kick.
    * - 3
      - The I/Q budget counted one buffer: 0.5 and 0.7 degrees give 1.11 degrees in total.
      - Serious
      - Core 0.4 and each buffer 0.45 degrees, injection pair at least 40 um2 per device, CML offset
        sigma at most 2 mV, and REF coupling that passes 85% of the 20 mV to the gate.
-     - The ``iq_phase`` row, 30 fixed-seed samples at typical. It misses on the schematic and stands in
-       the pending list. The 100-sample run is not run yet.
+     - The ``iq_phase`` row, 30 fixed-seed samples at typical, signed (row 13), and the contribution
+       table in the design notes. The 100-sample run is not complete and stands in the pending list.
    * - 4
      - With the resistor's temperature coefficient and the MIM edge term, f(32) falls to about 0.75x at
        the high-R, high-C, 85 C crossing, so code 63 stops 4 to 5% short of 200 MHz. Moderate-inversion
@@ -49,8 +50,8 @@ still fails, the last column says so, and the row stands in the pending list of 
      - Serious
      - Hard-switched stages with a frequency linear in the trim current, MIM plates of at least 20 um,
        and code 32 near 204 MHz at typical, so the crossings miss by about 2.7% at most.
-     - The ``trim_down``, ``trim_up`` and ``trim_step`` rows at every corner. ``trim_step`` misses at
-       ff_85C_1v98 on the schematic and stands in the pending list. The crossings are not run yet.
+     - The ``trim_down``, ``trim_up`` and ``trim_step`` rows at every corner, and rows 14 and 21. Both
+       trim ranges miss 25% by under 1% at ss_n40C_1v62 and stand in the pending list.
    * - 5
      - LOCK stays high through power-down, a TEST edge in mid-window corrupts the count by about 1%, and a
        lost reference freezes LOCK high.
