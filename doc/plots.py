@@ -39,23 +39,23 @@ def trim(run):
             sys.exit(f"trim at {corner}: {len(points)} codes in the log, not 64")
         axes.plot([code for code, _ in points], [value for _, value in points], label=corner)
     axes.axhline(200, color="grey", linewidth=0.8, linestyle="--")
-    finish(figure, axes, ("TRIM code", "free-running frequency (MHz)"), "Trim law, schematic, signoff run",
+    finish(figure, axes, ("TRIM code", "free-running frequency (MHz)"), "Trim law, extracted core, signoff run",
            "trim.png")
 
 
 def lock_time(run):
     figure, axes = plot.subplots(figsize=(5, 3.4))
     for side in ("above", "below"):
-        pattern = re.compile(rf"{side}_sweep phase +([\d.]+) deg: ([\d.]+) ns")
+        pattern = re.compile(rf"{side} phase +([\d.]+) deg: ([\d.]+) ns")
         found = [pattern.match(line) for line in log_lines(run, "lock_time", "tt_25C_1v80")]
         points = [(float(match.group(1)), float(match.group(2))) for match in found if match]
         if not points:
             sys.exit(f"lock_time: no {side} sweep points in the log")
-        axes.plot([phase for phase, _ in points], [value for _, value in points], marker="o",
+        axes.plot([phase for phase, _ in points], [value for _, value in points], marker=".",
                   label=f"free-running 2% {side}")
     axes.axhline(200, color="grey", linewidth=0.8, linestyle="--")
     finish(figure, axes, ("reference phase at EN (degrees)", "EN to phase within 5 degrees (ns)"),
-           "Lock time at tt_25C_1v80, schematic, signoff run", "lock_time.png")
+           "Lock time at tt_25C_1v80, extracted core, signoff run", "lock_time.png")
 
 
 def startup(run):
@@ -68,7 +68,7 @@ def startup(run):
     axes.axvline(20, color="grey", linewidth=0.8, linestyle="--")
     axes.set_xlim(0, 150)
     finish(figure, axes, ("time (ns), EN rises at 20 ns", "V, or units of 10 uA"),
-           "Start-up at tt_25C_1v80, schematic, signoff run", "startup.png")
+           "Start-up at tt_25C_1v80, extracted core, signoff run", "startup.png")
 
 
 def main():

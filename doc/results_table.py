@@ -104,7 +104,8 @@ def table(run, source):
             cells = ["-" if text == "not run" else text for text in cells]
         out.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {status(row, items, reasons)} |")
     out.append("")
-    out.append(f"Schematic figures from {source}. 'n/a' marks a corner that the row does not specify, 'no value'"
+    out.append(f"Figures from {source}, with the core simulated from its extracted layout and the other blocks"
+               " from their schematics. 'n/a' marks a corner that the row does not specify, 'no value'"
                " a run that printed no figure, and a dash a row whose bench is not built yet.")
     return out
 
