@@ -47,41 +47,45 @@ ff_85C_1v98 with R and C low).
 
 ## Performance
 
-Schematic figures from the CI run of commit e4d1e02 on 2026-12-24 (`.ci/run`), with both buffers
-loaded by 50 fF on each output and the reference at -30 dBm behind 50 ohm. Rows marked open stand in the pending list of the sign-off configuration.
+Figures from the CI run of commit 3628287 on 2026-12-24 (`.ci/run` on a clean clone), with the core
+simulated from its extracted layout and the other blocks from their schematics, both buffers loaded
+by 50 fF on each output and the reference at -30 dBm behind 50 ohm. Rows marked open stand in the
+pending list of the sign-off configuration.
 
 | parameter | limit | tt_25C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | bench |
 |---|---|---|---|---|---|
-| free-running frequency at code 32 | | 204.3 MHz | 147.1 MHz | 281.3 MHz | `trim` |
-| trim range below code 32 | at least 25% | 28.39% | 25.65% | 30.47% | `trim` |
-| trim range above code 32 | at least 25% | 28.63% | 25.51% | 31.17% | `trim` |
-| largest trim step | at most 1% | 0.936% | 0.837% | 1.022% (open) | `trim` |
-| lock range at -30 dBm, smaller side | at least 3% | 4.25% | 5.5% | 3.5% | `lock_range` |
-| lock time, EN to within 5 degrees | at most 200 ns | 131.7 ns | 140.4 ns | 136.0 ns | `lock_time` |
-| bias settled after EN or a supply ramp | at most 50 ns | 22.4 ns | 44.4 ns | 17.2 ns | `startup` |
-| frequency error, locked, with the self-test logic | at most 50 ppm | 0.014 ppm | no output (open) | 0.015 ppm | `system` |
-| LOCK raised | raised | yes | | | `system` |
-| VDDA current, locked | at most 3 mA | 2.095 mA | | | `supply` |
-| VDDA current, EN low | at most 2 uA | 0.197 uA | 0.034 uA | 0.015 uA | `powerdown` |
-| buffer level beyond the inverter threshold | at least 150 mV | 366 mV | -1.6 mV (open) | 243 mV | `buffer` |
-| I/Q phase error, 30 mismatch samples | at most 1 degree | 4.02 degrees worst, 1.16 sigma, 29 of 30 samples start (open) | | | `iq_phase` |
+| free-running frequency at code 32 | | 212.4 MHz | 165.0 MHz | 273.6 MHz | `trim` |
+| trim code nearest 200 MHz | | 25 | 59 | 4 | `lock_time` |
+| trim range below code 32 | at least 25% | 27.92% | 24.97% (open) | 30.48% | `trim` |
+| trim range above code 32 | at least 25% | 27.40% | 24.03% (open) | 30.44% | `trim` |
+| largest trim step | at most 1% | 0.887% | 0.789% | 0.991% | `trim` |
+| lock range at -30 dBm, smaller side | at least 3% | 4.25% | 5.0% | 3.5% | `lock_range` |
+| lock time, EN to within 5 degrees, worst of 128 instants | at most 200 ns | 85.2 ns | 112.3 ns | 51.0 ns | `lock_time` |
+| bias settled after EN, an EN pulse or a supply ramp | at most 50 ns | 31.9 ns | 42.8 ns | 28.4 ns | `startup` |
+| EN to release of the core | | 40.1 ns | 63.6 ns | 32.1 ns | `startup` |
+| VDDA current, locked | at most 3 mA | 2.909 mA | | | `supply` |
+| VDDA current, EN low | at most 2 uA | 0.0015 uA | 0.0011 uA | 0.037 uA | `powerdown` |
+| self-biased inverter input beyond its trip point | at least 150 mV | 314 mV | 220 mV | 197 mV | `buffer` |
+| I/Q phase error, signed, 30 mismatch samples | at most 1 degree sigma | 0.39 degree sigma, all 30 locked | | | `iq_phase` |
 
-The I/Q row and the step under DAC mismatch (`trim_major`, worst 1.55%, open) are the largest gaps.
-At ss_n40C_1v62 the outputs do not toggle, because the CML low level sits at the inverter threshold,
-and code 63 reaches only 184.7 MHz there. The design notes record the causes and the fixes planned.
+At ss_n40C_1v62 the `buffer` bench (code 32, 165 MHz, with the 400 MHz reference) saw no pin cross
+mid-supply after 300 ns, although the self-biased inverter inputs swing 220 mV beyond their trip
+point: the pins stayed between 1.14 V and 1.62 V. The lock benches at the same corner, at code 59
+near 200 MHz, do see every edge at the pins. The design notes keep this case open.
 
 ## Curves
 
 ![Free-running frequency against TRIM code at the three corners](plots/trim.png)
 
-The trim law is linear in the code at every corner, with f(32) at 204.3 MHz at typical.
+![Unit bias current and core output after EN, typical](plots/startup.png)
 
 ![Lock time against the reference phase at EN, 2% above and below, typical](plots/lock_time.png)
 
-The plot shows the coarse sweep of sixteen EN instants for each offset sign. The bench then searches
-around the slowest instant, which gives the 131.7 ns of the table.
+The core is released on a `ref_clk` edge, so the lock time hardly moves with the phase of the
+reference at EN (83 to 85 ns above, 73 to 85 ns below, at typical).
 
-![Unit bias current and core output after EN, typical](plots/startup.png)
+![Drawn core and injection pair](plots/layout.png)
 
-The bias current settles within 5% about 22 ns after EN, and the start kick, held until bias-good,
-starts the core about 42 ns after EN.
+The core is drawn from the kit's device generators: the I stage on the left and its mirror image,
+the Q stage, on the right, with the injection pair and its tail on the axis and the four integrating
+plates at the top.

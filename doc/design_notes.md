@@ -668,6 +668,24 @@ With these changes the `trim` bench (extracted core) gives:
 The ratio of the highest to the lowest f(32) at the three corners is 1.66. Both trim ranges at
 ss_n40C_1v62 miss 25%, for the reason given under the trim DAC failures, and stand in the pending list.
 
+## Lock with the phase-aligned start
+
+The CI run of commit 3628287 (`.ci/run`, extracted core) gives, from `lock_time` (64 enable
+instants over one reference period for each offset sign, none needing refinement) and `lock_range`:
+
+| corner | code | EN to release | release to first output crossing | worst lock time | spread over the sweep | lock range, up and down |
+|---|---|---|---|---|---|---|
+| tt_25C_1v80 | 25 | 39.4 ns | 4.82 ns | 85.2 ns | 11.5 ns | 4.25%, 4.25% |
+| ss_n40C_1v62 | 59 | 59.9 ns | 11.38 ns | 112.3 ns | 5.8 ns | 5.0%, 5.0% |
+| ff_85C_1v98 | 4 | 31.3 ns | 4.11 ns | 51.0 ns | 7.8 ns | 3.75%, 3.5% |
+
+The spread over enable instants fell from 39.5 ns with the release driven before the bias had
+settled (a scratch `lock_time` run at typical, extracted core) to 5.8 to 11.5 ns, because the core now
+starts from the same state at the same reference phase. Lock within 100 ns of EN is met at typical
+and ff but not at ss_n40C_1v62, where the bias alone takes 60 ns to release the core. The rising
+`ref_clk` edge releases the core at every corner. The falling edge, which moves the start by 180
+degrees of 2f phase, has not been run, so the edge is not yet chosen from these delays.
+
 ## Layout
 
 The core and its injection pair are drawn by `layout/gamil_core.tcl` from the kit's device
