@@ -526,6 +526,13 @@ osc_clk at VSSA, so the feedback path is open.
   first inverter (555 ps final) and with the chosen inverter sizes and the narrow feedback gate
   (604 ps final). The first inverter gave one IP edge before the core started, the resized one none.
 
+- **No pin edges at ss in the buffer bench.** In the CI run of commit 3628287 (extracted core, bias
+  and buffer as now) the `buffer` bench at ss_n40C_1v62 prints a margin of 220 mV but no pin crosses
+  mid-supply between 300 and 400 ns: IP, IN, QP and QN stay between 1.14 V and 1.62 V. The bench runs
+  code 32 (165 MHz at ss) with the 400 MHz reference on, so the core is not locked there. The lock
+  benches at the same corner, at code 59 near 200 MHz, see every edge at the pins. The self-biased
+  inverter has little gain at -40 C and 1.62 V (see the low-bias case above). Not fixed yet.
+
 ## I/Q budget
 
 The `iq_phase` row takes the sigma of the signed I/Q error over 30 mismatch samples at typical, with
