@@ -63,6 +63,8 @@ pending list of the sign-off configuration.
 | lock time, EN to within 5 degrees, worst of 128 instants | at most 200 ns | 85.2 ns | 112.3 ns | 51.0 ns | `lock_time` |
 | bias settled after EN, an EN pulse or a supply ramp | at most 50 ns | 31.9 ns | 42.8 ns | 28.4 ns | `startup` |
 | EN to release of the core | | 40.1 ns | 63.6 ns | 32.1 ns | `startup` |
+| frequency error, locked, with the self-test logic | at most 50 ppm | 0.004 ppm | not locked (open) | 0.042 ppm | `system` |
+| LOCK raised | raised | yes | | | `system` |
 | VDDA current, locked | at most 3 mA | 2.909 mA | | | `supply` |
 | VDDA current, EN low | at most 2 uA | 0.0015 uA | 0.0011 uA | 0.037 uA | `powerdown` |
 | self-biased inverter input beyond its trip point | at least 150 mV | 314 mV | 220 mV | 197 mV | `buffer` |
@@ -71,7 +73,9 @@ pending list of the sign-off configuration.
 At ss_n40C_1v62 the `buffer` bench (code 32, 165 MHz, with the 400 MHz reference) saw no pin cross
 mid-supply after 300 ns, although the self-biased inverter inputs swing 220 mV beyond their trip
 point: the pins stayed between 1.14 V and 1.62 V. The lock benches at the same corner, at code 59
-near 200 MHz, do see every edge at the pins. The design notes keep this case open.
+near 200 MHz, see every edge at the pins within 200 ns of EN, but in the longer `system` run at ss
+LOCK stays low and the pins stop crossing mid-supply once the self-biased inverters settle. The
+design notes keep this case open.
 
 ## Curves
 
