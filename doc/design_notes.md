@@ -628,6 +628,14 @@ plates would have to double to keep 85% of REF at the gate. The larger DAC units
 gate to vbn, which the start-up row has to carry. A thermometer DAC whose fixed part is built
 from LSB units of four times the area would give about the same fixed-part share.
 
+### After the core was centred on its extraction
+
+RL is now W=2.85 um, L=7.85 um, the first of the recommendations above, and the core is the extracted
+layout with 19.4 um plates. The CI run of commit 3628287 (`iq_phase`, 30 samples at tt_25C_1v80,
+code 25) gives a signed sigma of 0.39 degree (0.385 over the samples, mean -0.05 degree, from -0.87
+to +0.88 degree), and every sample locks within 35 ppm of 200 MHz. The contribution table was not
+taken again for the new RL and the extracted core.
+
 ### Not covered
 
 The table leaves out devices that carry no signal current while the core runs (the hold kicks, the
