@@ -187,7 +187,13 @@ def main():
     measure.emit("pulse_settle_ns", after_restart * 1e9)
     measure.emit("settle_ns", measure.worst([after_enable, after_ramp, after_restart], "max") * 1e9)
 
-    released = release(edge, EN_TIME, level)
+    # A bias that never starts fails settle_ns above; the release figures then have nothing to time,
+    # so they are left out and their rows report no value.
+    try:
+        released = release(edge, EN_TIME, level)
+    except measure.MeasureError as error:
+        print(f"startup: {error}; release figures not printed", file=sys.stderr)
+        return
     measure.emit("release_ns", (released - EN_TIME) * 1e9)
     measure.emit("bgood_to_run_ns", (released - bias_good(edge, EN_TIME, released, level)) * 1e9)
     measure.emit("run_rise_ps", rise_time(edge, released, level) * 1e12)
