@@ -368,6 +368,11 @@ The larger loop raises the `supply` bench to 2.745 mA at typical (schematic), ag
 
   The readings of about 1 nA at tt and ss are ngspice's gmin conductances, not leakage.
 
+- **Start-up under mismatch at ss.** In the CI run of commit 3628287 the `startup_mismatch` bench (30
+  samples each at ss_n40C_1v62 and ff_85C_1v98, EN edge and a 5 ns EN pulse) gave one ss sample
+  (9) at 66.5 ns against 50 ns, and one ss sample (18) whose core was never released within the
+  330 ns run. The other 58 samples settle within 50 ns. Not fixed yet.
+
 ### Release
 
 `gamil_release` holds the core until bias-good has passed two flip-flops clocked by `ref_clk`, or
