@@ -151,19 +151,42 @@ def held_on_ramp(table, ramp_level):
     return 100 * max(shares)
 
 
+def edge_and_pulse(whole, pulse_start, pulse_end):
+    """Settling after the EN edge and after the EN-low pulse of one run.
+
+    Returns the part before the pulse, the part after it, the supply, and both settling times.
+    """
+    edge = window(whole, 0.0, pulse_start)
+    after_pulse = window(whole, pulse_start, whole["time"][-1] + 1e-9)
+    level = supply(edge)
+    after_enable = bias_settle(edge, EN_TIME)
+    held_through_pulse(whole, level, pulse_start, pulse_end)
+    after_restart = bias_settle(after_pulse, pulse_end)
+    measure.emit("enable_settle_ns", after_enable * 1e9)
+    measure.emit("pulse_settle_ns", after_restart * 1e9)
+    return edge, after_pulse, level, after_enable, after_restart
+
+
 def mismatch():
     """Settling after the EN edge and after the short pulse, from the shorter mismatch deck."""
     whole = load("startup_mismatch.txt")
-    edge = window(whole, 0.0, MISMATCH_PULSE_START)
-    after_pulse = window(whole, MISMATCH_PULSE_START, whole["time"][-1] + 1e-9)
-    level = supply(edge)
-    after_enable = bias_settle(edge, EN_TIME)
-    held_through_pulse(whole, level, MISMATCH_PULSE_START, MISMATCH_PULSE_END)
-    after_restart = bias_settle(after_pulse, MISMATCH_PULSE_END)
-    measure.emit("enable_settle_ns", after_enable * 1e9)
-    measure.emit("pulse_settle_ns", after_restart * 1e9)
+    edge, _, level, after_enable, after_restart = edge_and_pulse(
+        whole, MISMATCH_PULSE_START, MISMATCH_PULSE_END)
     measure.emit("settle_ns", measure.worst([after_enable, after_restart], "max") * 1e9)
-    measure.emit("release_ns", (release(edge, EN_TIME, level) - EN_TIME) * 1e9)
+    released_figures("EN edge", lambda: measure.emit(
+        "release_ns", (release(edge, EN_TIME, level) - EN_TIME) * 1e9))
+
+
+def released_figures(name, figures):
+    """Print one group of release figures, or say why they are left out.
+
+    A bias that never starts already fails settle_ns; a release that never comes leaves its group
+    out, and the rows of that group then report no value.
+    """
+    try:
+        figures()
+    except measure.MeasureError as error:
+        print(f"startup: {name}: {error}; its figures are not printed", file=sys.stderr)
 
 
 def main():
@@ -171,53 +194,45 @@ def main():
         mismatch()
         return
     whole = load("startup_en.txt")
-    edge = window(whole, 0.0, PULSE_START)
-    after_pulse = window(whole, PULSE_START, whole["time"][-1] + 1e-9)
     tight = load("startup_tight.txt")
     ramp = load("startup_ramp.txt")
-    level = supply(edge)
+    edge, after_pulse, level, after_enable, after_restart = edge_and_pulse(
+        whole, PULSE_START, PULSE_END)
     ramp_level = supply(ramp)
-
-    after_enable = bias_settle(edge, EN_TIME)
     after_ramp = bias_settle(ramp, RAMP_END)
-    held_through_pulse(whole, level)
-    after_restart = bias_settle(after_pulse, PULSE_END)
-    measure.emit("enable_settle_ns", after_enable * 1e9)
     measure.emit("ramp_settle_ns", after_ramp * 1e9)
-    measure.emit("pulse_settle_ns", after_restart * 1e9)
     measure.emit("settle_ns", measure.worst([after_enable, after_ramp, after_restart], "max") * 1e9)
 
-    # A bias that never starts fails settle_ns above; the release figures then have nothing to time,
-    # so they are left out and their rows report no value.
-    try:
+    def enable_and_pulse():
         released = release(edge, EN_TIME, level)
-    except measure.MeasureError as error:
-        print(f"startup: {error}; release figures not printed", file=sys.stderr)
-        return
-    measure.emit("release_ns", (released - EN_TIME) * 1e9)
-    measure.emit("bgood_to_run_ns", (released - bias_good(edge, EN_TIME, released, level)) * 1e9)
-    measure.emit("run_rise_ps", rise_time(edge, released, level) * 1e12)
-    enable_error = bias_error(whole, released, PULSE_START)
+        measure.emit("release_ns", (released - EN_TIME) * 1e9)
+        measure.emit("bgood_to_run_ns", (released - bias_good(edge, EN_TIME, released, level)) * 1e9)
+        measure.emit("run_rise_ps", rise_time(edge, released, level) * 1e12)
+        enable_error = bias_error(whole, released, PULSE_START)
 
-    start = core_start(edge, released)
-    tight_released = release(tight, EN_TIME, level)
-    shift = abs(tight_released + core_start(tight, tight_released) - released - start)
-    measure.emit("core_start_ns", (released + start - EN_TIME) * 1e9)
-    measure.emit("release_to_start_ns", start * 1e9)
-    measure.emit("start_shift_ns", shift * 1e9)
+        start = core_start(edge, released)
+        tight_released = release(tight, EN_TIME, level)
+        shift = abs(tight_released + core_start(tight, tight_released) - released - start)
+        measure.emit("core_start_ns", (released + start - EN_TIME) * 1e9)
+        measure.emit("release_to_start_ns", start * 1e9)
+        measure.emit("start_shift_ns", shift * 1e9)
 
-    again = release(after_pulse, PULSE_END, level)
-    measure.emit("pulse_release_ns", (again - PULSE_END) * 1e9)
-    measure.emit("pulse_bgood_to_run_ns", (again - bias_good(after_pulse, PULSE_END, again, level)) * 1e9)
-    measure.emit("pulse_state_pct", pulse_state(whole, level))
-    pulse_error = bias_error(whole, again, whole["time"][-1])
-    measure.emit("release_bias_error_pct", measure.worst([abs(enable_error), abs(pulse_error)], "max"))
+        again = release(after_pulse, PULSE_END, level)
+        measure.emit("pulse_release_ns", (again - PULSE_END) * 1e9)
+        measure.emit("pulse_bgood_to_run_ns", (again - bias_good(after_pulse, PULSE_END, again, level)) * 1e9)
+        measure.emit("pulse_state_pct", pulse_state(whole, level))
+        pulse_error = bias_error(whole, again, whole["time"][-1])
+        measure.emit("release_bias_error_pct", measure.worst([abs(enable_error), abs(pulse_error)], "max"))
 
-    # EN follows the supply from the start of the ramp, so the ramp case counts from there.
-    free = release(ramp, 0.0, ramp_level)
-    measure.emit("ramp_release_ns", free * 1e9)
-    measure.emit("ramp_bgood_to_run_ns", (free - bias_good(ramp, 0.0, free, ramp_level)) * 1e9)
-    measure.emit("ramp_held_run_pct", held_on_ramp(ramp, ramp_level))
+    def supply_ramp():
+        # EN follows the supply from the start of the ramp, so the ramp case counts from there.
+        free = release(ramp, 0.0, ramp_level)
+        measure.emit("ramp_release_ns", free * 1e9)
+        measure.emit("ramp_bgood_to_run_ns", (free - bias_good(ramp, 0.0, free, ramp_level)) * 1e9)
+        measure.emit("ramp_held_run_pct", held_on_ramp(ramp, ramp_level))
+
+    released_figures("EN edge and pulse", enable_and_pulse)
+    released_figures("supply ramp", supply_ramp)
 
 
 if __name__ == "__main__":
