@@ -731,3 +731,9 @@ above a metal 2 bus.
   It then printed the magnitude, whose sigma reads about 0.6 of the signed one. The row is now a
   sigma over samples, so the bench prints the signed error as `error_deg`, and a sample that is not
   locked fails.
+- **Start-up fault read as no value.** With the start-up kick's arming capacitor on VSSA (the planted
+  fault) the bias never starts on the supply ramp, and the `startup` post stopped with an error when
+  it found no release, so every corner gave no value instead of a failing row. The post now prints
+  the settling figures first and leaves out only the release figures it cannot time. A
+  `signoff run signoff/gamil.toml --only faults` with the patch applied gives `startup` at 400 ns
+  (the whole ramp run) at all three corners, against 50 ns.
