@@ -702,9 +702,23 @@ instants over one reference period for each offset sign, none needing refinement
 The spread over enable instants fell from 39.5 ns with the release driven before the bias had
 settled (a scratch `lock_time` run at typical, extracted core) to 5.8 to 11.5 ns, because the core now
 starts from the same state at the same reference phase. Lock within 100 ns of EN is met at typical
-and ff but not at ss_n40C_1v62, where the bias alone takes 60 ns to release the core. The rising
-`ref_clk` edge releases the core at every corner. The falling edge, which moves the start by 180
-degrees of 2f phase, has not been run, so the edge is not yet chosen from these delays.
+and ff but not at ss_n40C_1v62, where the bias alone takes 60 ns to release the core.
+
+The rising `ref_clk` edge releases the core. We ran `lock_time` with the falling edge (a scratch copy
+with `xedge` fed from `ref_clk`, extracted core, KLU solver), which moves the start by 180 degrees of
+2f phase:
+
+| corner | edge | EN to release | release to first output crossing | worst lock time | spread |
+|---|---|---|---|---|---|
+| tt_25C_1v80 | rising (CI run above) | 39.4 ns | 4.82 ns | 85.2 ns | 11.5 ns |
+| tt_25C_1v80 | falling | 38.2 ns | 4.71 ns | 85.7 ns | 8.9 ns |
+| ss_n40C_1v62 | rising (CI run above) | 59.9 ns | 11.38 ns | 112.3 ns | 5.8 ns |
+| ss_n40C_1v62 | falling | 61.2 ns | 12.06 ns | 113.5 ns | 8.3 ns |
+
+Both edges give the same worst lock time to within 1.2 ns, and the time from release to lock (about
+46 ns at tt and 52 ns at ss) does not move with the start phase. Both starts therefore lie inside the
+window that the lock range allows, and the rising edge stays. The lock times step by one output
+period (5 ns) across the sweep, because the settled phase is read once a cycle.
 
 ## Layout
 
