@@ -146,33 +146,38 @@ XPCBD vcml fast vcml VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6
 
 * BOOST RELEASE
 * Each sense node stays high until its output is close
-XSIP inj_sense boost_bias VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.7 L=0.5 ad=0.493 as=0.493 pd=3.98 ps=3.98 ; 4.3 uA, trips with margin at ss under mismatch
-XSIN inj_sense vinj inj_boost_foot VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10 uA settled
+* The sense devices carry several times their pull-up, so that mismatch at ss cannot leave a
+* node half way. Each node then trips a few percent short of final, which skips the slow tail
+* of vinj.
+XSIP inj_sense boost_bias VDDA VDDA sky130_fd_pr__pfet_01v8 W=3.4 L=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38 ; 8.5 uA
+XSIN inj_sense vinj inj_boost_foot VSSA sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 40 uA settled, about five times XSIP
 XSIPRE inj_sense en_buf VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sense nodes start high after EN
 XSICAP VDDA inj_sense sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; holds inj_sense high on a supply ramp
 XSCP cml_sense boost_bias VDDA VDDA sky130_fd_pr__pfet_01v8 W=3.9 L=0.5 ad=1.131 as=1.131 pd=8.38 ps=8.38 ; 9.75 uA
-XSCN cml_sense vcml cml_boost_foot VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 15 uA settled
+XSCN cml_sense vcml cml_boost_foot VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 30 uA settled, three times XSCP
 XSCPRE cml_sense en_buf VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sense nodes start high after EN
 XSCCAP VDDA cml_sense sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; holds cml_sense high on a supply ramp
 
 * MINIMUM BOOST TIME
 * The sense nodes see the outputs, not the loads behind their gate resistors, so the copies
-* also run for at least one timer period (about 30 ns at tt) to let those loads settle.
+* also run for at least one timer period to let those loads settle. The strong PMOS lifts the
+* inverter threshold, most at ff, so the period is about 22 ns at ff and 35 ns at ss. At ff
+* a period of 19 ns left vinj 9% low at release.
 XTR en_buf timer VSSA sky130_fd_pr__res_high_po w=0.35 l=100 ; 100 kOhm
-XTC timer VSSA sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF
+XTC timer VSSA sky130_fd_pr__cap_mim_m3_1 w=13 l=13 ; 0.34 pF
 XTCLR timer en_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; EN low empties the timer
-XTIN timer_b timer VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, limits the crowbar current on the slow edge
-XTIP timer_b timer VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTIN timer_b timer VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long, limits the crowbar current on the slow edge
+XTIP timer_b timer VDDA VDDA sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; five times XTIN
 
 * settled goes high once the timer has run out and bias-good and both sense nodes are low
 XSTN1 settled good_sense VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSTN2 settled inj_sense VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSTN3 settled cml_sense VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSTN4 settled timer_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSTP1 settled good_sense settled_p1 VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSTP2 settled_p1 inj_sense settled_p2 VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSTP3 settled_p2 cml_sense settled_p3 VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSTP4 settled_p3 timer_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTP1 settled good_sense settled_p1 VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSTP2 settled_p1 inj_sense settled_p2 VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSTP3 settled_p2 cml_sense settled_p3 VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSTP4 settled_p3 timer_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * done latch, set by settled and cleared while EN is low
 XDBN1 done_b settled VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -197,8 +202,8 @@ XFBN fast_b fast_bx VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16
 XFBP fast_b fast_bx VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * CURRENT AT 80%
-XGP good_sense bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=3.2 L=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 ; 8 uA
-XGN good_sense vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; vbn unit
+XGP good_sense bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.4 L=0.5 ad=1.856 as=1.856 pd=13.38 ps=13.38 ; 16 uA
+XGN good_sense vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two vbn units
 XGPRE good_sense en_buf VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; good_sense starts high, so bgood is low with EN low
 XGCAP VDDA good_sense sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; holds good_sense high on a supply ramp
 

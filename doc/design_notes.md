@@ -215,21 +215,27 @@ until each output is close, and a done latch then drops them out.
 | vbn | six tail units, 60 uA at tt | core, DAC, buffer and slicer tails |
 | vinj | three PMOS units into the ML replica, 30 uA | injection gate bias |
 | vcml | six PMOS units into the CML replica, 60 uA | CML common source |
-| bgood | done latch and a vbn unit above 80% of final | release cell |
+| bgood | done latch and two vbn units above 80% of final | release cell |
 
 Bias-good rises only when the done latch is set, which needs the minimum boost time and both
-output senses, and when a vbn unit carries 80% of its final current. The `startup` bench prints
+output senses, and when two vbn units carry 80% of their final current. Each sense device carries
+three to five times its pull-up when its output is settled, so a sense node falls fast and clear of
+mismatch, a few percent before its output reaches final. The minimum boost time (about 22 ns at ff
+and 35 ns at ss) then lets the injection gates behind their resistors catch up with vinj. The `startup` bench prints
 the worst error of vbn, vinj and vcml against their final values at the instant `run` rises
 (`release_bias_error_pct`, at most 5%), after the EN edge and after a 5 ns EN pulse.
 
 | corner | settle_ns | release after EN, ns | bias error at release | vbn unit, uA |
 |---|---|---|---|---|
-| tt_25C_1v80 | 32.1 | 40.1 | 2.74% | 11.07 |
-| ss_n40C_1v62 | 44.3 | 63.6 | 0.90% | 6.35 |
-| ff_85C_1v98 | 28.5 | 32.1 | 3.30% | 18.08 |
+| tt_25C_1v80 | 33.7 | 35.1 | 4.27% (vcml) | 11.07 |
+| ss_n40C_1v62 | 42.4 | 48.6 | 3.62% (vinj) | 6.35 |
+| ff_85C_1v98 | 27.7 | 27.1 | 4.00% (vcml) | 18.08 |
 
-The first three columns come from the `startup` bench (schematic, no mismatch), the last from the
-bias alone in a scratch deck.
+The first three columns come from `signoff sim signoff/gamil.toml startup --corner CORNER -j 1`
+(extracted core, other cells from their schematics, no mismatch), the last from the bias alone in
+a scratch deck. Before the sense and timer changes the release came 40.1, 63.6 and 32.1 ns after
+EN. The worst error at tt and ff is vcml after the EN pulse, where `run` rose only 3.5 and 3.2 ns
+after bias-good, within the vcml step at drop-out (see Failures). The margin there is about 1%.
 
 ### Matching
 
@@ -258,14 +264,23 @@ The boost copies, their latch and the timer stay. A plain mirror tree has to cha
 vbn and 4.5 pF on vinj within the 50 ns at ss, where the unit current is 0.6 times typical. That
 takes about 160 uA and 270 uA of standing current at ss, roughly 0.7 mA more at typical than the
 copies cost, and the 3 mA budget has 0.25 mA left after the loop below. This is an estimate, and a
-plain tree was not simulated. Because they stay, the `startup` bench also runs under 30 mismatch samples at
-ss_n40C_1v62 and ff_85C_1v98 (row `startup_mismatch`). The full 30 samples have not been run yet.
-`signoff sim` with samples 1 to 4 at ss gives settle_ns of 42.9 to 46.1 ns, release 61.1 to
-103.6 ns after EN and at most 1.82% bias error at release. Scratch copies of the EN edge and pulse
-part of the deck (no supply ramp) with seeds 1 to 4 at ff gave 26.4 to 26.8 ns, before the last
-change to the vinj sense.
+plain tree was not simulated. Because they stay, the `startup` bench also runs under 30 mismatch
+samples at ss_n40C_1v62 and ff_85C_1v98 (row `startup_mismatch`, at most 50 ns). The table comes
+from `signoff sim signoff/gamil.toml startup_mismatch --corner CORNER --samples 30 -j 2` (extracted
+core, other cells from their schematics).
 
-The larger loop raises the `supply` bench to 2.745 mA at typical (schematic), against 3 mA.
+| corner | settle_ns, range | worst sample | release after EN, ns |
+|---|---|---|---|
+| ss_n40C_1v62 | 40.8 to 49.0 | 24 | 46.0 to 51.2 |
+| ff_85C_1v98 | FF_SETTLE | FF_WORST | FF_RELEASE |
+
+At ss the margin is thin. In sample 24 the probe current overshoots by 30% after the kick, the
+loop then settles slowly, and the current is still 11% high when the copies drop out 42 ns after
+EN. It enters the 5% band 49.0 ns after EN. The same overshoot sets the nominal 42 ns.
+
+The `supply` bench gives 2.916 mA at tt_25C_1v80 (`signoff sim`, extracted core), against 3 mA.
+That is 7 uA above the 2.909 mA before the sense changes, from the doubled current sense of
+bias-good, the only sense that runs after the boost.
 
 ### Failures
 
@@ -369,9 +384,40 @@ The larger loop raises the `supply` bench to 2.745 mA at typical (schematic), ag
   The readings of about 1 nA at tt and ss are ngspice's gmin conductances, not leakage.
 
 - **Start-up under mismatch at ss.** In the CI run of commit 3628287 the `startup_mismatch` bench (30
-  samples each at ss_n40C_1v62 and ff_85C_1v98, EN edge and a 5 ns EN pulse) gave one ss sample
-  (9) at 66.5 ns against 50 ns, and one ss sample (18) whose core was never released within the
-  330 ns run. The other 58 samples settle within 50 ns. Not fixed yet.
+  samples each at ss_n40C_1v62 and ff_85C_1v98, EN edge and a 5 ns EN pulse) gave sample 9 at
+  66.5 ns against 50 ns, and sample 18 whose core was never released within the 330 ns run.
+  `signoff sim signoff/gamil.toml startup_mismatch --corner ss_n40C_1v62 --samples 30 -j 2`
+  (extracted core, other cells from their schematics) gave the same two samples. Scratch copies of
+  their decks, which also saved the bias nodes and printed every device's `delvto`, showed two
+  causes.
+  - Sample 18: `cml_sense` sat at 0.59 V, half on, for the whole run, so `settled` never rose.
+    XSCN (W=2 um, L=0.5 um, 2.6 sigma) had its threshold 8.7 mV high and XSCP 2.4 mV low. The
+    sense device carried only 1.5 times its pull-up, about 11 mV of margin at ss. XSCN is now
+    W=4 um, three times its pull-up. The vinj sense (XSIN W=8 um against XSIP at 8.5 uA) and the
+    current sense of bias-good (XGP and XGN at twice their size, same ratio) got the same treatment,
+    which also makes each node fall within a few ns at ss.
+  - Sample 9: the vbn copy hangs on `bias_p`, but the main vbn branch on `vbn_line`. XBP had its
+    threshold 6.3 mV low (3 sigma) and XBN1 4.9 mV low, so the copy held the probe current 4.3% low,
+    and its drop-out 66 ns after EN added 1.2%. The copies now drop out about 43 ns after EN at ss
+    (see the release time below), before the 50 ns limit, and the main branch then pulls vbn back
+    within a few ns. The copy error itself remains, and it now only decides how the band is entered.
+- **Stronger kick clear.** XKCLR at W=2 um clears the kick earlier, so `gate_n` no longer overshoots
+  (0.91 V against 0.94 V), but `bias_p` and the boost gates then charged much more slowly. In a
+  scratch copy of the mismatch deck at ss (no mismatch) vinj was at 0.15 V 24 ns after EN against
+  0.80 V, and the probe current entered the 5% band 43.7 ns after EN against 42.7 ns. The overshoot
+  is what charges the boost gate line fast, so XKCLR stays at W=0.42 um.
+- **Shorter boost timer at ff.** With the timer capacitor at 0.29 pF and the old matched timer
+  inverter, the `startup` bench at ff_85C_1v98 released the core 24.5 ns after EN with vinj 9.28%
+  low. The copies dropped out 19 ns after EN while the injection gates behind their resistors
+  still lagged vinj, and vinj fell 0.2 V to their level. In a scratch copy of the deck (EN edge
+  only) with 0.45 pF the copies dropped out 26 ns after EN and vinj was 1.16% high at release. The timer inverter now has a PMOS five times its NMOS, which lifts the
+  threshold more at ff (low thresholds) than at ss, so 0.34 pF gives about 22 ns at ff and 35 ns at
+  ss.
+- **vinj sense too early.** XSIN at W=12 um (seven times its pull-up) released the core 46.0 ns after
+  EN at ss, but with vinj 4.46% low (scratch copy of the `startup` deck, EN edge only). At W=8 um
+  the release is 48.6 ns with vinj 3.62% low, and at W=6 um 51.1 ns with 2.71%. vinj still charges
+  its loads near the end of the boost, and the release moves in steps of one `ref_clk` period. We
+  kept W=8 um.
 
 ### Release
 
@@ -386,18 +432,21 @@ from a held core. The input of `xedge` picks the `ref_clk` edge.
 | bgood high, two `ref_clk` edges | high | released on the second edge |
 | bgood high, no `ref_clk` | high about 30 ns after bgood | released by the timer |
 
-The `startup` bench (schematic, no mismatch) prints:
+The `startup` runs of the first table in this section print the figures below. The release at
+ss comes 48.6 ns after EN, against the 45 ns we aimed for. The 15 ns gained at ss should take
+lock_time at ss from 112 ns to about 97 ns, but the `lock_time` bench was not rerun.
+
 
 | figure | tt_25C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | row |
 |---|---|---|---|---|
-| release after EN, ns | 40.1 | 63.6 | 32.1 | |
-| bgood to run, ns | 5.54 | 5.85 | 5.08 | |
-| run rise 10-90%, ps | 68.1 | 84.8 | 75.3 | `release_edge`, at most 100 |
-| release to first core transition, ns | 1.82 | 2.40 | 1.35 | |
-| release after the 5 ns EN pulse, ns | 40.0 | 61.0 | 32.0 | |
-| flip-flops and timer at the pulse end, % of VDDA | 0.030 | 0.030 | 0.031 | `release_clear`, at most 10 |
-| run on the 1 us ramp before bgood, % of VDDA | 0.0007 | 0.0005 | 0.0007 | `release_held_on_ramp`, at most 10 |
-| bgood to run with no reference (timer), ns | 31.2 | 40.2 | 24.7 | `release_timer`, 20 to 50 |
+| release after EN, ns | 35.1 | 48.6 | 27.1 | |
+| bgood to run, ns | 5.91 | 5.72 | 3.22 | |
+| run rise 10-90%, ps | 66.7 | 86.3 | 76.2 | `release_edge`, at most 100 |
+| release to first core transition, ns | 1.67 | 2.59 | 1.29 | |
+| release after the 5 ns EN pulse, ns | 32.5 | 45.9 | 26.9 | |
+| flip-flops and timer at the pulse end, % of VDDA | 0.029 | 0.029 | 0.030 | `release_clear`, at most 10 |
+| run on the 1 us ramp before bgood, % of VDDA | 0.0006 | 0.0004 | 0.0006 | `release_held_on_ramp`, at most 10 |
+| bgood to run with no reference (timer), ns | 30.5 | 40.0 | 24.1 | `release_timer`, 20 to 50 |
 
 On the ramp, run is judged once the supply passes 75% of its final value. Below about 60% at ss no
 gate switches and every node sits at a leakage divider, and run read up to 29% of the supply there.
