@@ -237,6 +237,18 @@ a scratch deck. Before the sense and timer changes the release came 40.1, 63.6 a
 EN. The worst error at tt and ff is vcml after the EN pulse, where `run` rose only 3.5 and 3.2 ns
 after bias-good, within the vcml step at drop-out (see Failures). The margin there is about 1%.
 
+The crossings (`signoff sim benches/crossings.toml startup --corner CORNER -j 1`, same cells) give:
+
+| crossing | settle_ns | release after EN, ns | bias error at release |
+|---|---|---|---|
+| ff_85C_1v62 | 31.8 | 34.9 | 3.15% |
+| ff_85C_1v80_rchigh | 36.4 | 42.6 | 3.35% |
+| ss_n40C_1v80_rclow | 44.7 (ramp) | 32.6 | 3.53% |
+| ss_n40C_1v62_rctyp | 81.3 (ramp), 37.6 after the EN edge | 45.8 | 2.19% |
+
+The last crossing misses the 50 ns of the `startup` row on the supply ramp, where the same cells
+before these changes gave 44.9 ns (see Failures). The crossings are not part of the CI run.
+
 ### Matching
 
 The current of every vbn unit follows the loop through three mirrors, so each device that sets a
@@ -272,15 +284,19 @@ core, other cells from their schematics).
 | corner | settle_ns, range | worst sample | release after EN, ns |
 |---|---|---|---|
 | ss_n40C_1v62 | 40.8 to 49.0 | 24 | 46.0 to 51.2 |
-| ff_85C_1v98 | FF_SETTLE | FF_WORST | FF_RELEASE |
+| ff_85C_1v98 | 26.6 to 29.9 | 24 | 27.0 to 29.6 |
 
 At ss the margin is thin. In sample 24 the probe current overshoots by 30% after the kick, the
 loop then settles slowly, and the current is still 11% high when the copies drop out 42 ns after
 EN. It enters the 5% band 49.0 ns after EN. The same overshoot sets the nominal 42 ns.
 
+Samples 9 and 18 of the CI run give 41.5 and 47.2 ns. The sizes changed but no device was added,
+so every device draws the same offset in threshold sigmas as before.
+
 The `supply` bench gives 2.916 mA at tt_25C_1v80 (`signoff sim`, extracted core), against 3 mA.
 That is 7 uA above the 2.909 mA before the sense changes, from the doubled current sense of
-bias-good, the only sense that runs after the boost.
+bias-good, the only sense that runs after the boost. The `powerdown` bench at ff_85C_1v98 gives
+0.037 uA (at most 2 uA) with idd_drift_ua of 0.0001 uA.
 
 ### Failures
 
@@ -401,6 +417,17 @@ bias-good, the only sense that runs after the boost.
     and its drop-out 66 ns after EN added 1.2%. The copies now drop out about 43 ns after EN at ss
     (see the release time below), before the 50 ns limit, and the main branch then pulls vbn back
     within a few ns. The copy error itself remains, and it now only decides how the band is entered.
+- **Late start on a supply ramp at a crossing.** After the sense and timer changes the `startup`
+  bench at the ss_n40C_1v62_rctyp crossing (`signoff sim benches/crossings.toml startup`) gave
+  ramp_settle_ns of 81.3 ns against 44.9 ns before. On the 1 us ramp with EN following the supply,
+  the loop did not start during the ramp in either design. The kick node sat at about 0.69 V, near
+  the threshold of XKICK, and the loop crept up only after the ramp ended, 48 ns later instead of
+  12 ns. The smaller timer capacitor on `en_buf` turned XKPRE off earlier on the ramp and left the
+  kick 15 to 25 mV lower. XKCAP at 0.13 pF instead of 30 fF started the loop at 1.3 V during the
+  ramp (scratch copy of the ramp), but then the kick held on after EN. The `startup` bench at
+  ss_n40C_1v62 gave 67.2 ns after the EN edge, and after the EN pulse the bias never started again,
+  so XKCAP stays at 30 fF. The crossing still misses on the ramp. The kick must be armed on a ramp
+  without the larger charge it then holds after EN, for example by a clear that acts before EN.
 - **Stronger kick clear.** XKCLR at W=2 um clears the kick earlier, so `gate_n` no longer overshoots
   (0.91 V against 0.94 V), but `bias_p` and the boost gates then charged much more slowly. In a
   scratch copy of the mismatch deck at ss (no mismatch) vinj was at 0.15 V 24 ns after EN against
