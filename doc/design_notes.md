@@ -221,9 +221,10 @@ Bias-good rises only when the done latch is set, which needs the minimum boost t
 output senses, and when two vbn units carry 80% of their final current. Each sense device carries
 three to five times its pull-up when its output is settled, so a sense node falls fast and clear of
 mismatch, a few percent before its output reaches final. The minimum boost time (about 22 ns at ff
-and 35 ns at ss) then lets the injection gates behind their resistors catch up with vinj. The `startup` bench prints
-the worst error of vbn, vinj and vcml against their final values at the instant `run` rises
-(`release_bias_error_pct`, at most 5%), after the EN edge and after a 5 ns EN pulse.
+and 35 ns at ss) then lets the injection gates behind their resistors catch up with vinj. The
+`startup` bench prints the worst error of vbn, vinj and vcml against their final values at the
+instant `run` rises (`release_bias_error_pct`, at most 5%), after the EN edge and after a 5 ns EN
+pulse.
 
 | corner | settle_ns | release after EN, ns | bias error at release | vbn unit, uA |
 |---|---|---|---|---|
@@ -437,9 +438,9 @@ bias-good, the only sense that runs after the boost. The `powerdown` bench at ff
   inverter, the `startup` bench at ff_85C_1v98 released the core 24.5 ns after EN with vinj 9.28%
   low. The copies dropped out 19 ns after EN while the injection gates behind their resistors
   still lagged vinj, and vinj fell 0.2 V to their level. In a scratch copy of the deck (EN edge
-  only) with 0.45 pF the copies dropped out 26 ns after EN and vinj was 1.16% high at release. The timer inverter now has a PMOS five times its NMOS, which lifts the
-  threshold more at ff (low thresholds) than at ss, so 0.34 pF gives about 22 ns at ff and 35 ns at
-  ss.
+  only) with 0.45 pF the copies dropped out 26 ns after EN and vinj was 1.16% high at release.
+  The timer inverter now has a PMOS five times its NMOS, which lifts the threshold more at ff (low
+  thresholds) than at ss, so 0.34 pF gives about 22 ns at ff and 35 ns at ss.
 - **vinj sense too early.** XSIN at W=12 um (seven times its pull-up) released the core 46.0 ns after
   EN at ss, but with vinj 4.46% low (scratch copy of the `startup` deck, EN edge only). At W=8 um
   the release is 48.6 ns with vinj 3.62% low, and at W=6 um 51.1 ns with 2.71%. vinj still charges
