@@ -14,11 +14,16 @@ xrbias_n vcml gate_n VSSA sky130_fd_pr__res_high_po w=0.69 l=30 ; 14.7 kOhm, 4.4
 
 * CML PAIR
 * cml_p follows inp and cml_n follows inn.
-xpair_p cml_n gate_p source VSSA sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; 7 um2, 1.8 mV offset sigma from the kit's 3.36 mV um
-xpair_n cml_p gate_n source VSSA sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; 7 um2, 1.8 mV offset sigma from the kit's 3.36 mV um
+* The pair keeps the 7 um2 of gate area of the first cut, so the core sees about the same load and
+* the offset sigma stays at 1.8 mV, but at L=0.25 um it gives more swing at ss, -40 C.
+xpair_p cml_n gate_p source VSSA sky130_fd_pr__nfet_01v8 w=28 l=0.25 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 ; 7 um2, 1.8 mV offset sigma from the kit's 3.36 mV um
+xpair_n cml_p gate_n source VSSA sky130_fd_pr__nfet_01v8 w=28 l=0.25 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 ; 7 um2, 1.8 mV offset sigma from the kit's 3.36 mV um
 xtail source vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=42 l=1 nf=21 ad=6.38 as=6.38 pd=50.38 ps=50.38 ; 21 fingers of the 2u/1u unit, 210 uA
-xload_p VDDA cml_p VSSA sky130_fd_pr__res_high_po w=1.41 l=32 ; 7.6 kOhm
-xload_n VDDA cml_n VSSA sky130_fd_pr__res_high_po w=1.41 l=32 ; 7.6 kOhm
+* The loads are a compromise. At ff, 85 C and 1.62 V the tail current is highest and the drop across
+* a larger load puts the pair in triode, while at ss, -40 C the pair is not fully switched and its
+* swing is gm R.
+xload_p VDDA cml_p VSSA sky130_fd_pr__res_high_po w=1.41 l=28 ; 6.65 kOhm
+xload_n VDDA cml_n VSSA sky130_fd_pr__res_high_po w=1.41 l=28 ; 6.65 kOhm
 
 * OUTPUT COUPLING
 xcs_p cml_p sb_in_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 390 fF, about four times the inverter input
@@ -26,31 +31,36 @@ xcs_n cml_n sb_in_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 390 fF, about four ti
 
 * SELF-BIASED INVERTERS
 * The feedback resistor holds each input at its own inverter's trip point, so the CML swing only has
-* to clear that point. Its time constant with the input node (about 20 ns) trades the settling after
-* enable against the droop within each half period. EN low opens the feedback at the output end, where
-* the transmission gate always sees a rail, and parks the input at VDDA. The CML drains fall when the
-* tail turns on, which pushes the input from VDDA towards the trip point rather than away from it.
-* The feedback gate is wide because the PMOS carries the feedback current while the output is high
-* and the NMOS while it is low, so a mismatch between them shifts the duty cycle at the pin.
-xsb_pn sb_out_p sb_in_p VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 2.1 um2 for I/Q matching, its offset moves the pin duty cycle
-xsb_pp sb_out_p sb_in_p VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.7 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; long, conducts through the whole cycle
-xrf_p sb_in_p fb_p VSSA sky130_fd_pr__res_high_po w=0.69 l=80.5 ; 38.5 kOhm
+* to clear that point. At ss, -40 C and 1.62 V both devices are in weak inversion over the whole input
+* swing, and the output moves only by the charge that the swing peaks deliver. The devices are
+* therefore short and folded, and the resistor is 77 kOhm, which halves both its load on sb_out and
+* its share of the inverter current.
+* EN low opens the feedback at the output end, where the transmission gate always sees a rail, and
+* parks the input at VDDA. The CML drains fall when the tail turns on, which pushes the input from
+* VDDA towards the trip point rather than away from it. The gate is wide because the PMOS carries the
+* feedback current while the output is high and the NMOS while it is low.
+xsb_pn sb_out_p sb_in_p VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; 2 um2, its offset moves the pin duty cycle
+xsb_pp sb_out_p sb_in_p VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; conducts through the whole cycle
+xrf_p sb_in_p fb_p VSSA sky130_fd_pr__res_high_po w=0.69 l=161 ; 77 kOhm
 xfbn_p fb_p EN sb_out_p VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, see above
-xfbp_p fb_p en_b sb_out_p VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide, see above, long for low leakage when open
+xfbp_p fb_p en_b sb_out_p VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide, long for low leakage when open
 xpre_p sb_in_p EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, its leakage must not shift the input
 
-xsb_nn sb_out_n sb_in_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as the p side
-xsb_np sb_out_n sb_in_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.7 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; same as the p side
-xrf_n sb_in_n fb_n VSSA sky130_fd_pr__res_high_po w=0.69 l=80.5 ; same as the p side
+xsb_nn sb_out_n sb_in_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; same as the p side
+xsb_np sb_out_n sb_in_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; same as the p side
+xrf_n sb_in_n fb_n VSSA sky130_fd_pr__res_high_po w=0.69 l=161 ; same as the p side
 xfbn_n fb_n EN sb_out_n VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the p side
 xfbp_n fb_n en_b sb_out_n VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as the p side
 xpre_n sb_in_n EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same as the p side
 
 * OUTPUT DRIVERS
-xdrv_pn outp sb_out_p VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 80 ps into the 50 fF pin
-xdrv_pp outp sb_out_p VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; on while EN is low, so 0.15 um is fine
+* The driver's trip point must sit close to the self-biased one, because the feedback holds the mean
+* of sb_out there and at ss its swing is only a few hundred mV. Equal widths put it about 100 mV
+* above at ss, where a 2:4 driver sat 130 mV above and missed the swing.
+xdrv_pn outp sb_out_p VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 100 ps into the 50 fF pin at typical
+xdrv_pp outp sb_out_p VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; on while EN is low, so 0.15 um is fine
 xdrv_nn outn sb_out_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the outp driver
-xdrv_np outn sb_out_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as the outp driver
+xdrv_np outn sb_out_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the outp driver
 
 * CLOCK TAP
 xclk_n clk outn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small load on outn, drives a few logic inputs
