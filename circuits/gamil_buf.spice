@@ -6,7 +6,7 @@ xen_p en_b EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.243
 
 * INPUT COUPLING
 * The coupling capacitors are about 3.4 times the pair's effective gate load rather than ten times, because the
-* vcml source has to charge them at enable. The pair still switches fully on half the nominal core swing.
+* vcml source has to charge them at enable.
 xcc_p inp gate_p sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; 250 fF, 0.77 of the core swing reaches the gate
 xcc_n inn gate_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; 250 fF, 0.77 of the core swing reaches the gate
 xrbias_p vcml gate_p VSSA sky130_fd_pr__res_high_po w=0.69 l=30 ; 14.7 kOhm, 4.4 ns coupling time constant
@@ -54,10 +54,11 @@ xfbp_n fb_n en_b sb_out_n VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16
 xpre_n sb_in_n EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same as the p side
 
 * OUTPUT DRIVERS
-* The driver's trip point must sit close to the self-biased one, because the feedback holds the mean
-* of sb_out there and at ss its swing is only a few hundred mV. Equal widths put it about 100 mV
-* above at ss, where a 2:4 driver sat 130 mV above and missed the swing.
-xdrv_pn outp sb_out_p VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 100 ps into the 50 fF pin at typical
+* The feedback holds the mean of sb_out at the self-biased trip point, and at ss its swing is only
+* about 0.4 V either side, so the driver must trip close above that point and load sb_out lightly.
+* Equal widths trip about 100 mV above it at ss. A 1/2 driver (130 mV above) left the pins 0.6 V
+* above ground with a 27% low bias.
+xdrv_pn outp sb_out_p VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10-90% pin edge near 0.4 ns at typical, set by sb_out
 xdrv_pp outp sb_out_p VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; on while EN is low, so 0.15 um is fine
 xdrv_nn outn sb_out_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the outp driver
 xdrv_np outn sb_out_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the outp driver

@@ -409,84 +409,116 @@ gate switches and every node sits at a leakage divider, and run read up to 29% o
 ## Buffers
 
 Each buffer is a CML pair whose outputs are AC-coupled (390 fF) into self-biased inverters, one per
-side. A `res_high_po` feedback resistor (38.5 kOhm, in series with a transmission gate) from each
+side. A `res_high_po` feedback resistor (77 kOhm, in series with a transmission gate) from each
 inverter's output to its input holds the input near that inverter's own trip point at every corner,
 so the CML swing only has to clear that point. A second inverter drives the 50 fF pin, and `clk` is
-a third, small inverter on `outn`. The CML input stage (250 fF coupling, W=14 um, L=0.5 um pair) is
-the same as in the first cut, so the core sees the same load.
+a third, small inverter on `outn`. The input coupling (250 fF, 14.7 kOhm to vcml) is the same as in
+the first cut, and the pair keeps its 7 um2 of gate area, so the core sees about the same load.
 
-The self-biased inverters (NMOS 3/0.7, PMOS 12/0.7, in um) are sized for I/Q matching, because
-their threshold offset reaches the pins as a duty-cycle error (see the I/Q budget below). The
-coupling capacitor is about four times their input, and the feedback resistor gives the input node
-the same time constant as before (about 20 ns).
+| device | size (um) | reason |
+|---|---|---|
+| CML pair | 28/0.25, nf=2 | same gate area and offset as 14/0.5, more gain at ss, -40 C |
+| CML loads | `res_high_po` 1.41/28, 6.65 kOhm | keeps the pair out of triode at ff, 85 C, 1.62 V |
+| CML tail | 21 units of 2/1, 210 uA at tt | unchanged |
+| self-biased NMOS | 4/0.5, nf=2 | 2 um2 for I/Q matching |
+| self-biased PMOS | 16/0.5, nf=2 | four times the NMOS |
+| feedback | `res_high_po` 0.69/161 (77 kOhm), gate 2/0.5 and 4/0.5 | light load on the inverter output |
+| driver | NMOS 2/0.15, PMOS 2/0.15 | trip point close above the self-biased one, light load |
 
 | state | self-biased inputs | pins IP, IN, QP, QN | osc_clk |
 |---|---|---|---|
 | EN high | trip point, CML swing around it | toggle | toggles |
 | EN low | VDDA, feedback open | VDDA | VSSA |
 
-Note that the pins now sit high in power-down, where the first cut held them low.
+Note that the pins sit high in power-down, where the first cut held them low.
+
+### Cold corner
+
+At ss_n40C_1v62 the threshold voltages of the two inverter devices add up to nearly VDDA, so at its
+trip point the inverter is in weak inversion and draws about 0.2 uA. Its output then moves only by
+the charge that the peaks of the input swing deliver in each half period. Before this change the
+`buffer` bench at ss (extracted core, code 32, 165 MHz) showed the mechanism in a copy of its deck
+that also saves the inverter outputs. The pins toggle from 50 to 125 ns, while the feedback is still
+settling and the input is off its trip point. Once the input sits at the trip point (0.597 V) it
+swings from 0.36 to 0.82 V, but the inverter output only from 0.43 to 0.82 V around the same mean,
+because no DC current flows in the feedback resistor. The driver (2/0.15 and 4/0.15) trips at
+0.724 V, so it sees only the tips of the output swing, and the pins stay between 1.14 and 1.62 V. The
+margin row cannot see this, because it is measured at the inverter input, so the `buffer_edges` row
+now counts the pin edges as well.
+
+The fix raises all three terms. The L=0.25 pair gives more CML swing at ss, where the pair is not
+fully switched. The shorter, folded inverter devices and the 77 kOhm resistor put less load on the
+inverter output, so the same charge moves it further. The equal-width driver trips at 0.717 V at ss,
+about 100 mV above the new trip point (0.618 V), and it loads the inverter output with 4 um of
+L=0.15 um gate instead of 6 um. The smaller CML loads cost some of the swing at ss, but they keep the
+pair out of triode at ff_85C_1v62 (see Failures).
 
 ### Results
 
 The margin is the swing at the self-biased inputs beyond the trip point of a replica inverter, the
-smaller side of the four inputs, from 300 ns to 400 ns of the `buffer` bench (whole macro, code 32,
-schematic, no mismatch).
+smaller side of the four inputs, from 300 to 400 ns of the `buffer` bench (whole macro, extracted
+core, code 32, reference on). The edge count is the smallest number of rising mid-supply crossings
+among the four pins in the same window. Each row is one `signoff sim` run of that bench at that
+corner, the three sign-off corners from `signoff/gamil.toml` and the crossings from
+`benches/crossings.toml`.
 
-| corner | margin (mV) | trip point (V) | rising edges in 100 ns |
+| corner | margin (mV) | trip point (V) | edges_min in 100 ns |
 |---|---|---|---|
-| tt_25C_1v80 | 337.8 | 0.710 | 20 |
-| ss_n40C_1v62 | 311.8 | 0.597 | 14 |
-| ff_85C_1v98 | 234.4 | 0.834 | 28 |
-| ff_85C_1v62 (crossing) | 211.9 | 0.654 | 27 |
-| ff_85C_1v80_rchigh (crossing) | 282.7 | 0.742 | 17 |
-| ss_n40C_1v80_rclow (crossing) | 352.0 | 0.679 | 24 |
-| ss_n40C_1v62_rctyp (crossing) | 325.9 | 0.597 | 18 |
+| tt_25C_1v80 | 301.1 | 0.736 | 20 |
+| ss_n40C_1v62 | 249.7 | 0.618 | 16 |
+| ff_85C_1v98 | 244.7 | 0.866 | 26 |
+| ff_85C_1v62 (crossing) | 180.9 | 0.684 | 26 |
+| ff_85C_1v80_rchigh (crossing) | 315.0 | 0.773 | 17 |
+| ss_n40C_1v80_rclow (crossing) | 283.3 | 0.700 | 26 |
+| ss_n40C_1v62_rctyp (crossing) | 275.2 | 0.618 | 20 |
 
-A low bias current was checked in copies of the `buffer` deck (schematic) with the beta
-multiplier's resistor made longer, which lowers every bias current together. A 26% longer resistor
-gives a current about 27% low, three times the 9% current sigma of the present bias. A 7% longer
-one gives about 9% low, three times the 3% that the bias is being sized for. The CML tail current
-is the mean from 80 ns to the end of the run, against the same deck with the nominal resistor.
+Every pin swings from rail to rail, within 10 mV, at every corner and crossing in the table. The
+10-90% pin edge is 0.38 ns at typical, 0.86 ns at ss and 0.31 ns at ff, set by the slope of the
+inverter output rather than by the driver.
 
-| corner | bias resistor | CML tail (uA), nominal / low | margin (mV) | rising edges in 100 ns |
-|---|---|---|---|---|
-| tt_25C_1v80 | 26% longer | 204.8 / 145.6 (-28.9%) | 227.1 | 20 |
-| ss_n40C_1v62 | 26% longer | 120.2 / 87.8 (-27.0%) | 161.3 | 0 |
-| ss_n40C_1v62 | 7% longer | 120.2 / 109.9 (-8.5%) | 268.0 | 14 |
+For comparison, the old buffer on the same extracted core gave 197.1 mV at ff_85C_1v98 and 130.0 mV
+at ff_85C_1v62 (copies of those two bench decks with the old subcircuit and replica), so the
+ff_85C_1v62 crossing was already missed before this change, and 220.1 mV with no edges at ss.
 
-At ss_n40C_1v62 with the 27% low bias no output toggles, although the inputs still swing 161 mV
-beyond the trip point on both sides. The inverter outputs stay near their own trip point, below the
-driver threshold, because at -40 C and 1.62 V both inverter devices are close to their thresholds
-over the whole input swing, so the inverter has too little gain and bandwidth at 147 MHz for a
-swing of that size. The margin row therefore does not prove toggling on its own at the cold corner.
-The same run with the transmission gate moved to the input end (scratch copy) also gave no edges.
-The first buffer gave no edges in the same case either (margin 186.6 mV). This case is not met.
-It is met for the 9% low bias that the resized bias should give. The fix is a
-larger CML swing at ss or inverter devices with lower thresholds, and we have not tried either.
+A low bias current was checked in copies of the `buffer` deck at ss_n40C_1v62 (extracted core). A
+7% longer beta-multiplier resistor lowers every bias current by about 9%, three times the sigma of
+the present bias. A 26% longer one lowers it by about 27%, but then the core stops (see Failures),
+so the 27% case is run on the buffer alone, with its tail device narrowed from 42 um to 30.66 um and
+the core and the rest of the bias at nominal. The tail current is the mean from 80 to 400 ns of the
+`xbufi` tail, and the core swing is the range of `oip` from 300 to 400 ns.
 
-The `supply` bench (schematic) prints three figures for the four self-biased inverters:
-`inverter_ma` is the mean NMOS drain current, which equals the mean PMOS current and includes the
-charge moved into the driver gates, `inverter_source_ma` is the mean PMOS current as a check, and
-`crowbar_ma` is the mean of the smaller of the two at each instant, the current that flows through
-both devices at once. The budget line of 0.1 mA is held against `inverter_ma`.
+| case | CML tail (uA) | core oip (V) | margin (mV) | edges_min | pins (V) |
+|---|---|---|---|---|---|
+| nominal (`buffer` bench) | | | 249.7 | 16 | -0.005 to 1.628 |
+| bias resistor 7% longer | 107.3 | 1.439 to 1.525 | 179.3 | 16 | -0.002 to 1.618 |
+| buffer tail 27% narrower | 80.5 | 1.414 to 1.524 | 176.1 | 16 | -0.001 to 1.618 |
+| bias resistor 26% longer | 84.2 | 1.509 to 1.513 | 0.2 | 0 | 1.614 (core stopped) |
 
-| corner | idd_ma | inverter_ma | inverter_source_ma | crowbar_ma |
-|---|---|---|---|---|
-| tt_25C_1v80 | 2.227 | 0.082 | 0.082 | 0.003 |
-| ss_n40C_1v62 | 1.330 | 0.030 | 0.030 | 0.0001 |
-| ff_85C_1v98 | 3.556 | 0.143 | 0.143 | 0.035 |
+The nominal tail current was not measured in this tree. The earlier tree gave 120.2 uA at ss, and
+the narrowed tail is 73% of the nominal width.
 
-Most of `inverter_ma` is not crowbar current. The feedback resistor carries 20 to 30 uA in each half
-period, drawn through the PMOS while the output is high and returned through the NMOS while it is
-low, and the driver gates take the rest. The first inverter drew 0.033 mA at typical, and the
-resized one 0.082 mA, mainly because the feedback resistor is four times smaller. Note that
-`supply` at ff_85C_1v98 gives 3.56 mA, above the 3 mA that the row sets at typical only.
+The `supply` bench (tt_25C_1v80, extracted core) gives the figures below. `inverter_ma` is the mean
+NMOS drain current of the four self-biased inverters, which equals the mean PMOS current and
+includes the charge moved into the driver gates and the feedback current, `inverter_source_ma` is the
+mean PMOS current as a check, and `crowbar_ma` is the mean of the smaller of the two at each instant.
+The budget line of 0.1 mA is held against `inverter_ma`.
 
-The `powerdown` bench at ff_85C_1v98 (schematic) gives 0.022 uA. In a copy of that deck with EN low
-for 300 ns (schematic, tt_25C_1v80 and ff_85C_1v98) all four self-biased inputs and the resistor
-ends of the feedback gates sit at VDDA, the inverter outputs at VSSA, the pins at VDDA and
-osc_clk at VSSA, so the feedback path is open.
+| idd_ma | inverter_ma | inverter_source_ma | crowbar_ma |
+|---|---|---|---|
+| 2.907 | 0.0789 | 0.0788 | 0.0035 |
+
+The figure before this change was 2.909 mA, which was not rerun here. An intermediate version with
+3/0.5 and 12/0.5 inverters, the feedback gate at the input end and 7.6 kOhm loads gave 2.874 mA and
+0.0475 mA in the same bench, so the wider inverters and the gate junctions on the inverter output
+cost about 30 uA. The `supply` bench was not run at ss or ff.
+
+The `powerdown` bench at ff_85C_1v98 (extracted core) gives 0.037 uA, with a drift of 0.00007 uA
+between its second and third us. The parking devices did not change, so the pins should still sit at
+VDDA and osc_clk at VSSA in power-down, but the levels were not simulated again.
+
+The `iq_phase` bench with 6 mismatch samples at tt_25C_1v80 (`--samples 6`, schematic buffers,
+extracted core) gives a sigma of 0.32 degree, with samples from -0.51 to 0.28 degree, against the
+specification's 1 degree. The 30-sample run of the row was not repeated.
 
 ### Failures
 
@@ -506,37 +538,53 @@ osc_clk at VSSA, so the feedback path is open.
   therefore replaced by the AC-coupled, self-biased inverter.
 - **Trip point below mid-supply.** At the trip point both inverter devices are near weak inversion,
   so the trip point barely follows the width ratio (a PMOS twelve times the NMOS instead of four
-  raised it by 37 mV at typical). No DC current flows in the feedback resistor, so the input's mean
-  equals the output's mean, and the input settles about 55 mV above the trip point once the core
-  runs. That costs the same amount of margin on the low side, which we accept.
+  raised it by 37 mV at typical). The feedback holds the mean of the output, so the input settles
+  above the trip point by an amount that grows with the distance of the trip point from mid-supply
+  and shrinks with the swing. That costs margin on the low side, most at ff.
 - **Self-biased inverter offset set the I/Q error.** The feedback holds the mean of the output, not
   the trip point, so a threshold offset changes the duty cycle at the pin, and the bench times rising
   edges. With the first inverter (NMOS 1/0.5, PMOS 4/0.5, 100 fF coupling, 150 kOhm) the inverter
-  NMOS alone gave 0.55 degree of the 0.74 degree total. The inverters are now 3/0.7 and 12/0.7
-  (about four times the area, twice the current), with the coupling capacitor and resistor scaled to
-  keep the swing and the time constant. A 2/1 and 8/1 pair with 290 fF gave 0.21 degree for the NMOS
-  group and 356 mV at typical, against 0.18 degree and 314 mV for the chosen sizes.
-- **Feedback gate mismatch.** With the smaller resistor the transmission gate is a larger part of
+  NMOS alone gave 0.55 degree of the 0.74 degree total. The inverters went to 3/0.7 and 12/0.7 with
+  the coupling capacitor and resistor scaled to keep the swing and the time constant. A 2/1 and 8/1
+  pair with 290 fF gave 0.21 degree for the NMOS group and 356 mV at typical, against 0.18 degree and
+  314 mV for 3/0.7 and 12/0.7.
+- **Feedback gate mismatch.** With a 38.5 kOhm resistor the transmission gate was a larger part of
   the feedback path, and its PMOS carries the current while the output is high and its NMOS while it
   is low, so their mismatch also moves the duty cycle. The narrow gate (0.42/0.5 and 0.84/0.5) gave
-  0.21 degree for the PMOS group. Wider gates (2/0.5 and 4/0.5) bring the gate to 0.05 degree, but
-  their junctions slow the inverter output, so the driver PMOS group rose from 0.16 to 0.22 degree
-  and the feedback resistors from 0.03 to 0.06.
-  A gate at the input end, where the node sits near the trip point and the gate resistance does not
-  depend on the output level, should avoid both. We have not tried it.
+  0.21 degree for the PMOS group. Wider gates (2/0.5 and 4/0.5) brought the gate to 0.05 degree.
 - **Settling after enable.** In copies of the `buffer` deck at typical (schematic, 200 ns), the inputs
   sit at VDDA until EN, are pulled below the trip point when the CML tail turns on, and come back to
-  it before the core starts (about 55 ns after EN in this tree). The delay from a core zero crossing
-  to the next IP edge settles to within 10 ps of its final value by the tenth cycle, both with the
-  first inverter (555 ps final) and with the chosen inverter sizes and the narrow feedback gate
-  (604 ps final). The first inverter gave one IP edge before the core started, the resized one none.
-
-- **No pin edges at ss in the buffer bench.** In the CI run of commit 3628287 (extracted core, bias
-  and buffer as now) the `buffer` bench at ss_n40C_1v62 prints a margin of 220 mV but no pin crosses
-  mid-supply between 300 and 400 ns: IP, IN, QP and QN stay between 1.14 V and 1.62 V. The bench runs
-  code 32 (165 MHz at ss) with the 400 MHz reference on, so the core is not locked there. The lock
-  benches at the same corner, at code 59 near 200 MHz, see every edge at the pins. The self-biased
-  inverter has little gain at -40 C and 1.62 V (see the low-bias case above). Not fixed yet.
+  it before the core starts (about 55 ns after EN in that tree). The delay from a core zero crossing
+  to the next IP edge settled to within 10 ps of its final value by the tenth cycle with the 3/0.7
+  and 12/0.7 inverters. This has not been repeated with the present inverters and 77 kOhm.
+- **No pin edges at ss in the buffer bench.** In the CI run of commit 3628287 (extracted core) the
+  `buffer` bench at ss_n40C_1v62 printed a margin of 220 mV but no pin crossed mid-supply after
+  300 ns, and the `system` bench at ss saw no IP edges in its last 1000 ns. The cause is in the
+  cold-corner paragraph above. A 27% low bias had stopped every output at ss (margin 161 mV) in an
+  earlier tree for the same reason.
+- **Partial fixes at ss.** We tried the following in a scratch deck with the bias block, both
+  buffers and ideal sine sources for the core outputs (2 kOhm source, 55 mV amplitude at 165 MHz, the
+  amplitude of the extracted core at ss), with the bias resistor 26% longer as the hard case. L=0.5
+  inverters alone toggled at the nominal bias, not at the low bias with a 45 mV core amplitude. A 1/0.15 and 2/0.15 driver
+  left the pins 0.6 V above ground at the low bias, because it trips 130 mV above the inverter. A
+  second inverter stage (1/0.5 and 4/0.5) between the self-biased inverter and the driver gave no
+  gain at ss, because it sits in weak inversion too. Four more tail units (25) toggled the low-bias
+  case rail to rail, but cost 80 uA at typical and put the pair in triode at ff_85C_1v62.
+- **CML loads at ff_85C_1v62.** 10 kOhm loads (l=42 um) toggled every case at ss but collapsed the
+  CML swing at ff_85C_1v98 to 20 mV in the scratch deck, with the pair in triode. With the 7.6 kOhm
+  loads (and the feedback gate at the input end) the `buffer` bench at the ff_85C_1v62 crossing gave
+  104 mV: vcml is 1.30 V there, the CML drains sit at 0.6 V and the pair is in triode. The old buffer
+  on the same core gave 130 mV there. The 6.65 kOhm loads give 181 mV.
+- **Feedback gate at the input end.** Moved to the input end, the gate sees the input level instead
+  of a rail, and its resistance then varies with the input swing. In the scratch deck at
+  ff_85C_1v62 the input mean sat 14 mV above the output mean, against 30 mV below with the gate at
+  the output end, and the low-side margin fell by about 30 mV. The gate stays at the output end.
+- **Low-bias core at ss.** With the beta multiplier's resistor 26% longer (a bias current 27% low)
+  the extracted core at code 32 does not keep oscillating at ss_n40C_1v62. In the copy with the old
+  buffer `run` rises at about 125 ns and the core outputs settle to a DC level by 200 ns, and with
+  the present buffer they stay between 1.509 and 1.513 V from 300 to 400 ns. The buffer cannot be
+  judged in that case, so the 27% case lowers the buffer tail alone. The core is not part of this
+  block and this is not fixed here.
 
 ## I/Q budget
 
