@@ -483,19 +483,20 @@ ff_85C_1v62 crossing was already missed before this change, and 220.1 mV with no
 A low bias current was checked in copies of the `buffer` deck at ss_n40C_1v62 (extracted core). A
 7% longer beta-multiplier resistor lowers every bias current by about 9%, three times the sigma of
 the present bias. A 26% longer one lowers it by about 27%, but then the core stops (see Failures),
-so the 27% case is run on the buffer alone, with its tail device narrowed from 42 um to 30.66 um and
+so the low case is run on the buffer alone, with its tail device narrowed from 42 um to 30.66 um and
 the core and the rest of the bias at nominal. The tail current is the mean from 80 to 400 ns of the
-`xbufi` tail, and the core swing is the range of `oip` from 300 to 400 ns.
+`xbufi` tail, and the core swing is the range of `oip` from 300 to 400 ns. The nominal row comes
+from the same copy of the deck with nothing changed.
 
 | case | CML tail (uA) | core oip (V) | margin (mV) | edges_min | pins (V) |
 |---|---|---|---|---|---|
-| nominal (`buffer` bench) | | | 249.7 | 16 | -0.005 to 1.628 |
-| bias resistor 7% longer | 107.3 | 1.439 to 1.525 | 179.3 | 16 | -0.002 to 1.618 |
-| buffer tail 27% narrower | 80.5 | 1.414 to 1.524 | 176.1 | 16 | -0.001 to 1.618 |
-| bias resistor 26% longer | 84.2 | 1.509 to 1.513 | 0.2 | 0 | 1.614 (core stopped) |
+| nominal | 118.8 | 1.413 to 1.524 | 249.7 | 16 | -0.005 to 1.628 |
+| bias resistor 7% longer | 107.3 (-9.7%) | 1.439 to 1.525 | 179.3 | 16 | -0.002 to 1.618 |
+| buffer tail 27% narrower | 80.5 (-32.3%) | 1.414 to 1.524 | 176.1 | 16 | -0.001 to 1.618 |
+| bias resistor 26% longer | 84.2 (-29.1%) | 1.509 to 1.513 | 0.2 | 0 | 1.614 (core stopped) |
 
-The nominal tail current was not measured in this tree. The earlier tree gave 120.2 uA at ss, and
-the narrowed tail is 73% of the nominal width.
+The narrowed tail loses more current than its width, because its drain sits lower, so that case is
+32% low rather than 27%.
 
 The `supply` bench (tt_25C_1v80, extracted core) gives the figures below. `inverter_ma` is the mean
 NMOS drain current of the four self-biased inverters, which equals the mean PMOS current and
@@ -556,7 +557,10 @@ specification's 1 degree. The 30-sample run of the row was not repeated.
   sit at VDDA until EN, are pulled below the trip point when the CML tail turns on, and come back to
   it before the core starts (about 55 ns after EN in that tree). The delay from a core zero crossing
   to the next IP edge settled to within 10 ps of its final value by the tenth cycle with the 3/0.7
-  and 12/0.7 inverters. This has not been repeated with the present inverters and 77 kOhm.
+  and 12/0.7 inverters. With the present inverters and 77 kOhm the `buffer` bench runs above show
+  the inputs back at the trip point about 30 ns after EN at tt and 40 ns at ss, before the core
+  starts. At tt one IP edge (44 ns) comes before the core starts, while the input crosses the trip
+  point on its way back. The edge delay after settling was not measured again.
 - **No pin edges at ss in the buffer bench.** In the CI run of commit 3628287 (extracted core) the
   `buffer` bench at ss_n40C_1v62 printed a margin of 220 mV but no pin crossed mid-supply after
   300 ns, and the `system` bench at ss saw no IP edges in its last 1000 ns. The cause is in the
