@@ -54,10 +54,9 @@ xfbp_n fb_n en_b sb_out_n VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16
 xpre_n sb_in_n EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same as the p side
 
 * OUTPUT DRIVERS
-* The feedback holds the mean of sb_out at the self-biased trip point, and at ss its swing is only
-* about 0.4 V either side, so the driver must trip close above that point and load sb_out lightly.
-* Equal widths trip about 100 mV above it at ss. A 1/2 driver (130 mV above) left the pins 0.6 V
-* above ground with a 27% low bias.
+* The feedback holds the mean of sb_out at the self-biased trip point, and at ss its swing is only a
+* few hundred mV either side, so the driver must trip close above that point and load sb_out lightly.
+* Equal widths trip about 100 mV above it at ss.
 xdrv_pn outp sb_out_p VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10-90% pin edge near 0.4 ns at typical, set by sb_out
 xdrv_pp outp sb_out_p VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; on while EN is low, so 0.15 um is fine
 xdrv_nn outn sb_out_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the outp driver
