@@ -513,6 +513,11 @@ The figure before this change was 2.909 mA, which was not rerun here. An interme
 0.0475 mA in the same bench, so the wider inverters and the gate junctions on the inverter output
 cost about 30 uA. The `supply` bench was not run at ss or ff.
 
+The pair's wider gate adds overlap capacitance to the core load. The `trim` bench at tt_25C_1v80
+(extracted core) gives 209.03 MHz at code 32, 28.25% down, 27.92% up and a largest step of 0.904%,
+against 27.92% and 27.4% in the CI run of commit 3628287, so the core moves little. The trim and lock
+benches were not run at ss or ff.
+
 The `powerdown` bench at ff_85C_1v98 (extracted core) gives 0.037 uA, with a drift of 0.00007 uA
 between its second and third us. The parking devices did not change, so the pins should still sit at
 VDDA and osc_clk at VSSA in power-down, but the levels were not simulated again.
