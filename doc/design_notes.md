@@ -472,6 +472,11 @@ corner, the three sign-off corners from `signoff/gamil.toml` and the crossings f
 | ss_n40C_1v80_rclow (crossing) | 283.3 | 0.700 | 26 |
 | ss_n40C_1v62_rctyp (crossing) | 275.2 | 0.618 | 20 |
 
+The `system` bench at ss_n40C_1v62 (extracted core, logic co-simulated, one `signoff sim` run) now
+locks. It picks code 62 (200.62 MHz free running), LOCK is high at the end of the run, and IP runs at
+200 MHz, 0.013 ppm from half the reference, over its last 1000 ns. That run reports the
+`system_frequency` row as not measured, because it takes so small a figure for one in other units.
+
 Every pin swings from rail to rail, within 10 mV, at every corner and crossing in the table. The
 10-90% pin edge is 0.38 ns at typical, 0.86 ns at ss and 0.31 ns at ff, set by the slope of the
 inverter output rather than by the driver.
