@@ -472,22 +472,23 @@ corner, the three sign-off corners from `signoff/gamil.toml` and the crossings f
 | ss_n40C_1v80_rclow (crossing) | 283.3 | 0.700 | 26 |
 | ss_n40C_1v62_rctyp (crossing) | 275.2 | 0.618 | 20 |
 
-The `system` bench at ss_n40C_1v62 (extracted core, logic co-simulated, one `signoff sim` run) now
-locks. It picks code 62 (200.62 MHz free running), LOCK is high at the end of the run, and IP runs at
-200 MHz, 0.013 ppm from half the reference, over its last 1000 ns. That run reports the
-`system_frequency` row as not measured, because it takes so small a figure for one in other units.
-
 Every pin swings from rail to rail, within 10 mV, at every corner and crossing in the table. The
 10-90% pin edge is 0.38 ns at typical, 0.86 ns at ss and 0.31 ns at ff, set by the slope of the
 inverter output rather than by the driver.
 
 For comparison, the old buffer on the same extracted core gave 197.1 mV at ff_85C_1v98 and 130.0 mV
 at ff_85C_1v62 (copies of those two bench decks with the old subcircuit and replica), so the
-ff_85C_1v62 crossing was already missed before this change, and 220.1 mV with no edges at ss.
+ff_85C_1v62 crossing was already missed before this change. The bench itself gave 220.1 mV with no
+edges at ss before this change.
+
+The `system` bench at ss_n40C_1v62 (extracted core, logic co-simulated, one `signoff sim` run) now
+locks. It picks code 62 (200.62 MHz free running), LOCK is high at the end of the run, and IP runs at
+200 MHz, 0.013 ppm from half the reference, over its last 1000 ns. That run reports the
+`system_frequency` row as not measured, because it takes so small a figure for one in other units.
 
 A low bias current was checked in copies of the `buffer` deck at ss_n40C_1v62 (extracted core). A
 7% longer beta-multiplier resistor lowers every bias current by about 9%, three times the sigma of
-the present bias. A 26% longer one lowers it by about 27%, but then the core stops (see Failures),
+the present bias. A 26% longer one lowers it by about 29%, but then the core stops (see Failures),
 so the low case is run on the buffer alone, with its tail device narrowed from 42 um to 30.66 um and
 the core and the rest of the bias at nominal. The tail current is the mean from 80 to 400 ns of the
 `xbufi` tail, and the core swing is the range of `oip` from 300 to 400 ns. The nominal row comes
