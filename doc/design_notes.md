@@ -502,7 +502,10 @@ from the same copy of the deck with nothing changed.
 | bias resistor 26% longer | 84.2 (-29.1%) | 1.509 to 1.513 | 0.2 | 0 | 1.614 (core stopped) |
 
 The narrowed tail loses more current than its width, because its drain sits lower, so that case is
-32% low rather than 27%.
+32% low rather than 27%. At tt_25C_1v80 the core keeps running with the 26% longer resistor, and the
+same change in a copy of the tt bench deck gives a tail of 145.4 uA, a core swing of 1.569 to
+1.682 V, 177.1 mV of margin and 20 edges, with every pin from -0.001 to 1.805 V. The nominal tail at
+tt was not measured in this tree.
 
 The `supply` bench (tt_25C_1v80, extracted core) gives the figures below. `inverter_ma` is the mean
 NMOS drain current of the four self-biased inverters, which equals the mean PMOS current and
