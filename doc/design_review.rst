@@ -202,3 +202,28 @@ still fails, the last column says so, and the row stands in the pending list of 
      - Minor
      - The top-plate via array covers a fifth of the plate.
      - ``signoff extract`` of the core, figures in the design notes.
+   * - 27
+     - At ss_n40C_1v62 the self-biased inverter sits in weak inversion at its 0.60 V trip point and
+       its output swings only 0.43 to 0.82 V, while the driver trips at 0.72 V. The pins toggled for
+       about 75 ns after enable and then stopped, and LOCK stayed low in ``system``. The margin row,
+       taken at the inverter input, read 220 mV.
+     - Serious
+     - Self-biased inverters at L = 0.5 um (4/0.5 and 16/0.5) with a 77 kOhm feedback resistor, an
+       equal-width driver that trips near the inverter's own point, and a CML pair of 28/0.25 on
+       6.65 kOhm loads for more swing.
+     - New row ``buffer_edges`` (pin crossings in the ``buffer`` window, every corner) and
+       ``system_frequency`` at ss_n40C_1v62.
+   * - 28
+     - Under mismatch at ss_n40C_1v62 one sample's CML sense node sat half on for the whole run, so
+       the done latch never set and the core was never released, and another sample's vbn boost copy
+       held the unit current 4.3% low until it dropped out 66 ns after EN.
+     - Serious
+     - Every sense device at several times its pull-up current, and a shorter minimum boost time, so
+       the copies drop out about 43 ns after EN at ss.
+     - ``startup_mismatch`` (30 samples at ss_n40C_1v62 and ff_85C_1v98).
+   * - 29
+     - The planted start-up fault made the ``startup`` post stop with an error, so the row gave no
+       value instead of failing.
+     - Minor
+     - The post prints the settling figures before it times the release.
+     - The ``startup_kick_on_wrong_node`` fault: ``startup`` reads 400 ns at every corner.
