@@ -15,20 +15,21 @@ RL_OHM = "1.04k"
 PLATE = 19.4
 ML_WIDTH = 60
 MX_WIDTH = 40
-RB_LENGTH = 7.46
-RB_OHM = "2k"
+RB_LENGTH = 15.6
+RB_OHM = "4k"
 COUPLE_PLATES = 2
 COUPLE_PLATE = 22
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
-UNIT_WIDTH = 2
-UNIT_LENGTH = 2
+UNIT_WIDTH = 1
+UNIT_LENGTH = 4
 FEEDERS = 12
 BANK_UNITS = 53
 REPLICA_FEEDERS = 2
-REPLICA_UNITS = 13
+REPLICA_UNITS = 8
 REPLICA_WIDTH = 0.5
+REPLICA_LENGTH = 2
 SEGMENT_UNITS = 8
-FIXED_UNITS = 97
+FIXED_UNITS = 98
 SWITCH_PER_UNIT = 0.5
 STEER_WIDTH = 15
 KICK_WIDTH = 1.2
@@ -100,7 +101,7 @@ def inject():
 
     add("* INJECTION GATE BIAS")
     add(f"XRBI vinj gate_i VSSA {RES} W=1.41 L={fmt(RB_LENGTH)} ; "
-        f"{RB_OHM} ohm, small against the gate's 400 MHz load and quick to settle")
+        f"{RB_OHM} ohm, about 9 ns with the plates and gate")
     add(f"XRBQ vinj gate_q VSSA {RES} W=1.41 L={fmt(RB_LENGTH)} ; "
         "same as XRBI so both gates settle together")
     for index in range(COUPLE_PLATES):
@@ -109,12 +110,12 @@ def inject():
     add("")
 
     add("* REF COUPLING")
-    add("* The switches sit on the REF side of the plates, where the node is at the pin's DC level and")
-    add("* sees the small series capacitance of plates and gate, so 100 ohm costs under 1% of the drive.")
-    add(mos("XSR", "REF", "test_b", "ref_switched", "VSSA", NFET, 4, 0.15, 1, "series switch, about 100 ohm"))
+    add("* The switches sit on the REF side of the plates, at the pin's DC level. XSR is wide because")
+    add("* at 100 ohm it lost 4% of the drive at ff against the gate load and the bias resistors.")
+    add(mos("XSR", "REF", "test_b", "ref_switched", "VSSA", NFET, 16, 0.15, 2, "series switch, about 25 ohm"))
     for index in range(COUPLE_PLATES):
         add(f"XCR{index} gate_i ref_switched {MIM} W={fmt(COUPLE_PLATE)} L={fmt(COUPLE_PLATE)} ; "
-            "85% of REF on gate_i against its gate load")
+            "85% of REF across the gates at ff")
     add("")
 
     add("* TEST GATING")
@@ -242,8 +243,8 @@ def trim():
     add(mos("XRPD", "replica_mirror", "replica_mirror", "VDDA", "VDDA", PFET, 4, 1, 1))
     add(mos("XRPM", "lift", "replica_mirror", "VDDA", "VDDA", PFET, 4, 1, 1))
     add(mos("XRL", "lift", "lift", "replica", "VSSA", LVT, 40, 0.15, 4, "follower replica, weak at 20 uA"))
-    add(units("XRU", "replica", REPLICA_UNITS, gate="replica", width=REPLICA_WIDTH, length=REPLICA_WIDTH,
-              note="small diodes, the replica settles in a few ns"))
+    add(units("XRU", "replica", REPLICA_UNITS, gate="replica", width=REPLICA_WIDTH, length=REPLICA_LENGTH,
+              note="about 10 mV above vlsb at tt, settles in a few ns"))
     add(mos("XPS", "follower_top", "go", "VDDA", "VDDA", PFET, 20, 0.15, 4, "on while held"))
     add(mos("XPF", "follower_top", "lift", "vlsb", "VSSA", LVT, 10, 0.15, 1, "a quarter of XRL, fades out near the final value"))
     add("")

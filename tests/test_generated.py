@@ -48,7 +48,7 @@ def devices(cell):
 def test_every_trim_unit_is_the_same_device():
     sizes = {(parameters["w"], parameters["l"]) for name, nodes, parameters in devices("gamil_trim")
              if nodes[1] == "vlsb" and nodes[-1].startswith("sky130_fd_pr__nfet")}
-    assert sizes == {("2", "2")}
+    assert sizes == {("1", "4")}
 
 
 def test_fixed_part_and_bits_count_in_units():
@@ -58,9 +58,9 @@ def test_fixed_part_and_bits_count_in_units():
             count = int(parameters.get("m", "1"))
             assert parameters.get("mult", "1") == str(count)
             units[nodes[0]] = units.get(nodes[0], 0) + count
-    assert units["dac_i"] == 97
-    assert sum(units.values()) == 97 + 63
-    assert sorted(units.values()) == sorted([97, 1, 2, 4] + [8] * 7)
+    assert units["dac_i"] == 98
+    assert sum(units.values()) == 98 + 63
+    assert sorted(units.values()) == sorted([98, 1, 2, 4] + [8] * 7)
 
 
 def test_injection_tail_is_separate_vbn_units():
