@@ -12,9 +12,27 @@ SEGMENT = 50e-9
 MEASURE = 30e-9
 EDGE = 100e-12
 
+# A code reached by a jump of several codes is held longer. Units that switch on leave triode and
+# hand their channel charge to vlsb, and with the W=1 um, L=4 um units the bank takes 10 to 15 ns to
+# return it, so after a jump of seven codes f was still about 0.3% high at the end of a 50 ns hold.
+JUMP_SEGMENT = 100e-9
+
+
+def schedule(codes):
+    """Start and end of each code's hold."""
+    moments = []
+    start = START
+    for index, code in enumerate(codes):
+        jump = index > 0 and abs(code - codes[index - 1]) > 1
+        end = start + (JUMP_SEGMENT if jump else SEGMENT)
+        moments.append((start, end))
+        start = end
+    return moments
+
 
 def trim_sources(codes, vdd):
-    """One PWL source a bit, holding each code of the list for one segment."""
+    """One PWL source a bit, holding each code of the list for its time in schedule()."""
+    moments = schedule(codes)
     sources = []
     for bit in range(6):
         level = (codes[0] >> bit) & 1
@@ -22,7 +40,7 @@ def trim_sources(codes, vdd):
         for index, code in enumerate(codes):
             value = (code >> bit) & 1
             if value != level:
-                moment = START + index * SEGMENT
+                moment = moments[index - 1][1]
                 points += [(moment, level * vdd), (moment + EDGE, value * vdd)]
                 level = value
         text = " ".join(f"{moment:.6g} {value:.4g}" for moment, value in points)
@@ -33,7 +51,8 @@ def trim_sources(codes, vdd):
 def sweep(codes):
     """Free-running frequency of each code, in one run."""
     vdd = session.vdd()
-    stop = START + len(codes) * SEGMENT
+    moments = schedule(codes)
+    stop = moments[-1][1]
     control = ["save " + " ".join(session.CORE)] + session.tran_lines(f"{stop:g}", "trim.txt", session.CORE)
     text = session.deck("Gamil trim sweep, free running, injection off", {"ref_mv": 0, "test_level": 1},
                         control, trim_sources(codes, vdd))
@@ -43,7 +62,7 @@ def sweep(codes):
     edges = session.core_edges(table, 0.0)
     frequencies = {}
     for index, code in enumerate(codes):
-        end = START + (index + 1) * SEGMENT
+        end = moments[index][1]
         window = [edge for edge in edges if end - MEASURE <= edge < end]
         frequencies[code] = measure.frequency(window)
         print(f"code {code}: {frequencies[code] / 1e6:.3f} MHz")
