@@ -15,8 +15,8 @@ RL_OHM = "1.04k"
 PLATE = 19.4
 ML_WIDTH = 60
 MX_WIDTH = 40
-RB_LENGTH = 15.6
-RB_OHM = "4k"
+RB_LENGTH = 7.46
+RB_OHM = "2k"
 COUPLE_PLATES = 2
 COUPLE_PLATE = 22
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
@@ -101,7 +101,7 @@ def inject():
 
     add("* INJECTION GATE BIAS")
     add(f"XRBI vinj gate_i VSSA {RES} W=1.41 L={fmt(RB_LENGTH)} ; "
-        f"{RB_OHM} ohm, about 9 ns with the plates and gate")
+        f"{RB_OHM} ohm, about 5 ns with the plates and gate")
     add(f"XRBQ vinj gate_q VSSA {RES} W=1.41 L={fmt(RB_LENGTH)} ; "
         "same as XRBI so both gates settle together")
     for index in range(COUPLE_PLATES):
