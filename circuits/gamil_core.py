@@ -115,7 +115,7 @@ def inject():
     add(mos("XSR", "REF", "test_b", "ref_switched", "VSSA", NFET, 16, 0.15, 2, "series switch, about 25 ohm"))
     for index in range(COUPLE_PLATES):
         add(f"XCR{index} gate_i ref_switched {MIM} W={fmt(COUPLE_PLATE)} L={fmt(COUPLE_PLATE)} ; "
-            "85% of REF across the gates at ff")
+            "83% of the REF pin across the gates at ff")
     add("")
 
     add("* TEST GATING")
