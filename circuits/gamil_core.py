@@ -246,7 +246,7 @@ def trim():
     add(units("XRU", "replica", REPLICA_UNITS, gate="replica", width=REPLICA_WIDTH, length=REPLICA_LENGTH,
               note="about 10 mV above vlsb at tt, settles in a few ns"))
     add(mos("XPS", "follower_top", "go", "VDDA", "VDDA", PFET, 20, 0.15, 4, "on while held"))
-    add(mos("XPF", "follower_top", "lift", "vlsb", "VSSA", LVT, 10, 0.15, 1, "a quarter of XRL, fades out near the final value"))
+    add(mos("XPF", "follower_top", "lift", "vlsb", "VSSA", LVT, 20, 0.15, 2, "half of XRL, fades out near the final value"))
     add("")
 
     selects = [("b0", "TRIM0", 1), ("b1", "TRIM1", 2), ("b2", "TRIM2", 4)]
