@@ -42,12 +42,12 @@ comes from the release cell.
 
 ### Trim DAC
 
-Every current in the DAC is a multiple of one LSB unit, an NMOS of W=2 um and L=2 um on the gate line
+Every current in the DAC is a multiple of one LSB unit, an NMOS of W=1 um and L=4 um on the gate line
 vlsb. Each of the two DACs has:
 
 | part | units | switched by |
 |---|---|---|
-| fixed part | 97 | always on |
+| fixed part | 98 | always on |
 | bits 0 to 2 | 1, 2, 4 | TRIM0 to TRIM2 |
 | segments 1 to 7 | 8 each | thermometer decode of TRIM5 to TRIM3 |
 
@@ -55,29 +55,89 @@ Because the fixed part is made of the same unit, the fixed-to-LSB ratio, and wit
 share of f, does not depend on the value of vlsb. The step then varies with corner only through the
 slope of f against the tune current, which is steeper at ff than at ss.
 
-vlsb comes from a bank of 106 diode-connected units fed by 24 vbn units through a PMOS mirror, about
-2 uA a unit at typical. The feeders sit under an LVT cascode on vbn, and the injection tail is 40
-separate vbn units (see the failures below). These two keep Itune over Ilevel close to its typical
-value across process, which is most of what narrowed the spread.
+The unit has the area of the earlier W=2 um, L=2 um unit and runs at a higher overdrive, so the same
+threshold mismatch moves its current less, and the step sigma under mismatch fell by about half
+(below). vlsb is 0.825 V at tt against 0.687 V before (scratch runs below), and the DAC output still
+sits 0.76 V above ground there, well clear of the units' saturation voltage. The longer unit also follows its drain voltage less. At ff
+the old units carried 1.1% more than their bank diodes because the DAC output sat 0.19 V above vlsb,
+and the new ones carry the bank's current to within 0.1% (scratch deck at ff_85C_1v98, code 32, DAC
+current against the PMOS mirror current). With the new unit and 97 fixed units, f(32) at ff fell
+from 273.63 to 263.09 MHz (3.9%) in the `trim` bench, although the ff deck shows only 1.4% less tune
+current at code 32. The rest of the drop was not traced. The `supply` bench (`signoff sim
+signoff/gamil.toml supply --corner tt_25C_1v80 -j 1`, extracted core) gives 2.904 mA, against
+2.909 mA before.
 
-The bank alone cannot settle the gate line before release. The line carries 426 units, and by hand a
-unit's gate charge over its own current is about 8 ns, so even a bank as large as both DACs would slew
-for more than 15 ns after vbn is up. While `run` is low, an LVT follower pulls vlsb up. Its gate is a
-replica of the bank made of thirteen small diodes (W=0.5 um, L=0.5 um) on two vbn units, which settles
-within a few ns, and the follower fades out near the final value. `go` opens its drain at release.
-Scratch runs of the whole macro (schematic, code 32, no REF, so the release timer sets the release)
-give vlsb against its final value:
+The `trim_major` bench (`signoff sim signoff/gamil.toml trim_major --corner tt_25C_1v80 --samples 30
+-j 2`, extracted core) gives the step at each segment transition over 30 mismatch samples, as a share
+of f(32):
 
-| corner | bias-good after EN | at bias-good | bias-good + 5 ns | at release | release + 5 ns | release + 20 ns | follower peak |
-|---|---|---|---|---|---|---|---|
-| tt_25C_1v80 | 28.3 ns | -36.8 mV | -1.7 mV | +5.7 mV | +1.3 mV | +0.1 mV | 0.64 mA |
-| ss_n40C_1v62 | 60.5 ns | +4.1 mV | +5.6 mV | +4.4 mV | +1.5 mV | -0.2 mV | 0.39 mA |
-| ff_85C_1v98 | 19.5 ns | -52.2 mV | +2.1 mV | +9.6 mV | +1.3 mV | +0.1 mV | 0.84 mA |
+| transition | mean | sigma | three sigma | lowest, highest |
+|---|---|---|---|---|
+| 7 to 8 | 0.783% | 0.040% | 0.120% | 0.697%, 0.858% |
+| 15 to 16 | 0.846% | 0.041% | 0.123% | 0.738%, 0.912% |
+| 23 to 24 | 0.881% | 0.029% | 0.086% | 0.822%, 0.935% |
+| 31 to 32 | 0.885% | 0.040% | 0.119% | 0.824%, 0.979% |
+| 39 to 40 | 0.883% | 0.042% | 0.126% | 0.768%, 0.993% |
+| 47 to 48 | 0.887% | 0.040% | 0.119% | 0.787%, 0.960% |
+| 55 to 56 | 0.893% | 0.039% | 0.116% | 0.825%, 0.986% |
 
-With REF the release comes about 5 ns after bias-good, where vlsb is within 6 mV. The follower keeps
-a few uA at the replica's value, so a long hold leaves vlsb up to 10 mV high, and the bank takes it
-back with a time constant of about 4 ns after release, so the first cycles after release run with a
-slightly high tune current.
+Every sample keeps its largest major step within 1% (worst 0.9928%, sample 16), against 3 of 30 above
+1% with the earlier unit. The sigma fell from 0.054% to 0.094% to 0.029% to 0.042%, a factor of about
+0.5, so three sigma is 0.086% to 0.126% of f(32) and still misses the 0.1% aimed for at six of the
+seven transitions. The 7 to 8 step averages 0.78% here against 0.85% in the `trim` bench, which we
+have not traced. Code 7 is held from EN, so a slow drift after start-up may lower it.
+
+vlsb comes from a bank of 53 diode-connected units fed by 12 vbn units through a PMOS mirror, so an
+LSB is 12/53 of a vbn unit (about 2.5 uA at typical). The feeders sit under an LVT cascode on vbn,
+and the injection tail is 40 separate vbn units (see the failures below). These two keep Itune over
+Ilevel close to its typical value across process, which is most of what narrowed the spread.
+
+The bank alone cannot settle the gate line before release, since the line carries 375 units and only
+53 of them are diodes. While `run` is low, an LVT follower pulls vlsb up. Its gate is a replica of
+the bank made of eight small diodes (W=0.5 um, L=2 um) on two vbn units, which settles within a few
+ns, and the follower (W=20 um, half of the replica's LVT diode) fades out near the final value. `go`
+opens its drain at release. Scratch runs of the whole macro (extracted core, final value taken from
+250 to 300 ns) give vlsb against its final value. Without REF (code 32) the release timer sets the
+release, and with REF (400 MHz, code 59) the second flip-flop does.
+
+| unit | corner | REF | bias-good, release after EN | at bias-good | bias-good + 5 ns | at release | release + 5 ns | release + 20 ns |
+|---|---|---|---|---|---|---|---|---|
+| W=2 um, L=2 um | tt_25C_1v80 | off | 34.6 ns, 63.0 ns | +5.4 mV | +10.0 mV | +10.0 mV | +4.4 mV | +0.3 mV |
+| W=1 um, L=4 um | tt_25C_1v80 | off | 34.6 ns, 63.0 ns | +7.4 mV | +14.0 mV | +16.9 mV | +12.1 mV | +3.2 mV |
+| W=2 um, L=2 um | ss_n40C_1v62 | on | 58.0 ns, 63.6 ns | +4.0 mV | +6.2 mV | +6.4 mV | +3.7 mV | +0.4 mV |
+| W=1 um, L=4 um | ss_n40C_1v62 | on | 58.0 ns, 63.6 ns | -10.7 mV | -4.2 mV | -3.6 mV | -1.5 mV | -0.2 mV |
+
+The new unit's current moves about half as much for the same step of vlsb, so in current the errors
+at release are no larger than before. ff_85C_1v98 was not run with the final follower. The follower
+keeps a few uA at the replica's value, so a long hold leaves vlsb high. The bank takes it back with a
+time constant of 10 to 15 ns after release, against about 6 ns with the earlier unit, because the
+new unit has half the transconductance on the same gate area. The same slow return shows after a
+trim change that switches on several units at once, so the `trim` bench holds a code reached by a
+jump for 100 ns.
+
+### REF coupling
+
+gamil_inject couples REF onto gate_i through two 22 um MIM plates (about 1 pF each) and holds gate_q
+with two equal plates to VSSA, so both gates see the same load and settle together. Both gates take
+vinj through 2 kOhm `res_high_po` resistors. In test mode the series switch XSR opens and the shunt
+switch XSS grounds the plates' REF side, and the two gates are tied. The switches sit on the REF
+side of the plates, at the pin's DC level.
+
+The lock range follows the REF voltage across the two gates against the core's tail current. Scratch
+runs of the whole macro at ff_85C_1v98 (extracted core, code 32, REF at 547.2 MHz, 20 mV behind
+50 Ohm, fundamental over the last period of a 160 ns run) give:
+
+| gamil_inject | REF pin | plate side | gate_i | gate_i - gate_q | share of the pin | pin admittance |
+|---|---|---|---|---|---|---|
+| before (XSR 4 um, 2 kOhm) | 19.63 mV | 18.79 mV | 16.43 mV | 15.80 mV | 80.5% | 0.31 mS + j 0.82 mS |
+| now (XSR 16 um, 2 kOhm) | 19.67 mV | 19.46 mV | 17.00 mV | 16.36 mV | 83.2% | 0.27 mS + j 0.99 mS |
+
+The series switch lost more than expected. The bias resistors draw a current in phase with the gate
+voltage, and that current passes the switch in phase with its resistance, so the 4 um switch lost 4%
+of the pin voltage at ff. At 16 um it loses 1.1%, and the share across the gates rose by 3.5%. The
+pin's input capacitance is now 286 fF (239 fF before), which puts its pole with the 50 Ohm source at
+11.1 GHz, and the pin keeps 98.4% of the source voltage at 547 MHz. The input was not measured at
+400 MHz or at the other corners.
 
 ### Frequency spread
 
@@ -109,28 +169,55 @@ device was the main cause (see the failures below). We kept the device and junct
 integrating capacitance as it was, because the MIM plates move by about 11% with the C corner, more
 than that share moves with process, so shrinking it would widen the C part of the spread.
 
-The `trim` bench (schematic) gives:
+The spread table above was taken on the schematic with the earlier DAC unit. The `trim` bench
+(extracted core) gives, before the change (the integration notes) and with the W=1 um, L=4 um unit
+and 98 fixed units:
 
-| corner | f(32), MHz | f(0) to f(63), MHz | down, up | largest step | first and last step | code nearest 200 MHz |
-|---|---|---|---|---|---|---|
-| tt_25C_1v80 | 212.35 | 153.1 to 270.7 | 27.9%, 27.5% | 0.892% | 0.813%, 0.885% | 25 (199.24 MHz) |
-| ss_n40C_1v62 | 164.39 | 123.0 to 204.3 | 25.2%, 24.3% | 0.798% | 0.771%, 0.776% | 60 (200.44 MHz) |
-| ff_85C_1v98 | 276.69 | 192.9 to 360.8 | 30.3%, 30.4% | 0.987% | 0.882%, 0.983% | 3 (200.44 MHz) |
+| corner | unit | f(32), MHz | down, up | largest step | code nearest 200 MHz |
+|---|---|---|---|---|---|
+| tt_25C_1v80 | before | 212.40 | 27.92%, 27.40% | 0.887% | 25 (199.32 MHz) |
+| tt_25C_1v80 | now | 208.61 | 27.42%, 27.12% | 0.895% | 27 (199.60 MHz) |
+| ss_n40C_1v62 | before | 165.00 | 24.97%, 24.03% | 0.789% | 60 (200.82 MHz) |
+| ss_n40C_1v62 | now | 165.24 | 24.77%, 23.90% | 0.801% | 59 (199.65 MHz) |
+| ff_85C_1v98 | before | 273.63 | 30.48%, 30.44% | 0.991% | 4 (200.42 MHz) |
+| ff_85C_1v98 | now | 265.56 | 29.95%, 30.18% | 0.993% | 6 (200.55 MHz) |
 
-At the crossings the scratch runs above give f(2) and f(61) of 193.2 and 329.3 MHz (ff, 85 C,
-1.62 V), 218.6 MHz at code 61 (ff, 85 C, 1.80 V, R and C high, where f(32) is 173.1 MHz), 202.2
-and 338.5 MHz (ss, -40 C, 1.80 V, R and C low), and 155.6 and 251.4 MHz (ss, -40 C, 1.62 V). Every
-case has a code between 2 and 61 near 200 MHz except ss, -40 C, 1.80 V with R and C low. There code 2
-is 2.2 MHz above 200 MHz, just over one step, so the ss-type corners need a wider range than the
-ss slope of f gives with 97 fixed units. Lowering f by 1% (107 bank units) would bring code 2 there
-to about 200.2 MHz and keep code 61 near 200 MHz at ss_n40C_1v62, but that was not run.
+The commands are `signoff sim signoff/gamil.toml trim --corner CORNER -j 1`. The ratio of the
+highest to the lowest f(32) at the three corners falls from 1.66 to 1.61. Both trim ranges at ss_n40C_1v62
+still miss 25%, and the 98th fixed unit took 0.2% and 0.1% more from them. The crossings were
+not run again with the new unit. With the earlier unit the scratch runs above gave f(2) and f(61)
+of 193.2 and 329.3 MHz (ff, 85 C, 1.62 V), 218.6 MHz at code 61 (ff, 85 C, 1.80 V, R and C high,
+where f(32) is 173.1 MHz), 202.2 and 338.5 MHz (ss, -40 C, 1.80 V, R and C low), and 155.6 and
+251.4 MHz (ss, -40 C, 1.62 V). There code 2 of the ss, -40 C, 1.80 V case was 2.2 MHz above 200 MHz,
+just over one step. The lower f of the new unit should help that case, but this was not run.
 
-The lock range (`lock_range` bench, schematic) is 4.25% at tt_25C_1v80 (code 25, up 4.25%, down
-4.75%). At ss_n40C_1v62 the bench stops before it measures: without REF the release timer lets the
-core go about 100 ns after EN, and the free-running frequency is taken at the pins from 120 ns, where
-the buffers miss an edge while they start (154.1 MHz at the pins against 164.7 MHz at the core in a
-scratch run at code 32). The same bench read at the core outputs with code 60 (scratch configuration,
-schematic) gives 5.25% on both sides.
+### Lock range
+
+The `core` row takes the lock range of the core alone at code 32, read at the core outputs, with the
+blocks around it from their schematics (`signoff sim signoff/gamil_core.toml core --corner CORNER
+-j 1`). At ff_85C_1v98 it was 2.75% in the CI run of commit 3628287 (code 32 at 273.6 MHz), and it is
+now 3.0% (up 3.25%, down 3.0%) with the wider series switch and the new DAC unit (code 32 at
+265.55 MHz). The bench brackets each edge in steps of 1% and bisects twice, so the figure is a locked
+offset and the edge lies less than 0.25% beyond it. The margin is small: -3.25% does not lock. Part
+of the gain may come from the lower f(32) of the new unit rather than from the 3.5% more REF across
+the gates, and no run separates the two. The tt and ss rows (5.75% and about 5% before) were not run
+again.
+
+`lock_time` at ss_n40C_1v62 (`signoff sim signoff/gamil.toml lock_time --corner ss_n40C_1v62 -j 1`,
+extracted core, code 59) gives:
+
+| gamil_trim | gamil_inject | worst lock time | spread over the enable instants |
+|---|---|---|---|
+| W=2 um, L=2 um units | XSR 16 um | 112.3 ns | 5.8 ns |
+| W=1 um, L=4 um units, follower W=10 um | XSR 16 um | 124.4 ns | 35.9 ns |
+| W=1 um, L=4 um units, follower W=20 um | XSR 16 um | 107.3 ns | 6.0 ns |
+
+The first row was run from a copy of this tree with the earlier gamil_trim netlist. It matches the CI
+run of commit 3628287 (112.3 ns), so the wider series switch alone does not move the lock time.
+`lock_range` at ff_85C_1v98 (`signoff sim signoff/gamil.toml lock_range --corner ff_85C_1v98 -j 1`,
+extracted core) now picks code 6 (200.53 MHz) and gives 3.75% on both sides, against 3.75% up and
+3.5% down at code 4 in the CI run. `lock_range` at tt and ss, `weak_lock` at every corner, and
+`lock_time` at tt were not run again.
 
 ### Failures
 
@@ -140,12 +227,14 @@ schematic) gives 5.25% on both sides.
   whole macro at typical (schematic). A plain diode bank cannot fix this within the supply budget,
   because each unit's gate charge over its own current is about 8 ns, so the line slews for at least
   that long times the ratio of all units to bank units. Fixed by the precharge follower described
-  above, with W=2 um, L=2 um units for a lower gate voltage and more follower headroom.
+  above, first with W=2 um, L=2 um units for a lower gate voltage and more follower headroom. The
+  units went back to W=1 um, L=4 um for matching, with a follower twice as wide.
 - **Precharge follower left vlsb high.** With the replica made of full LSB units, the replica itself
   slewed as slowly as the line, and vlsb was 19 mV short 5 ns after bias-good at typical. With small
   replica diodes and a follower half as wide as the replica diode, vlsb overshot its final value by
-  11 mV at release (typical, scratch). The follower is now a quarter of the replica diode and the
-  replica has thirteen diodes, which leaves the overshoot in the table above. Not fully fixed. A
+  11 mV at release (typical, scratch). The follower then became a quarter of the replica diode, with
+  thirteen diodes. With the W=1 um, L=4 um units it is half of the replica diode again, with eight
+  diodes of L=2 um (see below), which leaves the errors in the table above. Not fully fixed. A
   follower that fades out exactly at the bank's value needs a replica that tracks the bank over
   process, which small diodes do not.
 - **Wide tail drifted against the vbn units.** The injection tail, one W=80 um device, carried 7.1%
@@ -161,9 +250,10 @@ schematic) gives 5.25% on both sides.
 - **Trim range and step pull against each other.** The slope of f against the tune current is about
   1.0 at ss_n40C_1v62 (steps flat at 0.80%) and about 1.26 at ff_85C_1v98 (steps growing from 0.76%
   to 0.99%). With the fixed-to-LSB ratio now the same at every corner, no fixed part meets both the
-  25% up range at ss and the 1% step at ff. We chose 97 fixed units, which meets the step at every
-  corner and leaves the up range at ss at 24.3%. A smaller tail for a higher Itune over Ilevel (34
-  units) lowered the slope but widened the spread to 1.76 and cut the range at ss to 22.8%.
+  25% up range at ss and the 1% step at ff. We chose 97 fixed units, which met the step at every
+  corner and left the up range at ss at 24.3%. The W=1 um, L=4 um unit needs 98 (see below). A
+  smaller tail for a higher Itune over Ilevel (34 units) lowered the slope but widened the spread to
+  1.76 and cut the range at ss to 22.8%.
 - **Core spread wider than planned.** The plan put f(32) between 0.82x and 1.28x of typical. The
   first cut gave 0.72x at ss_n40C_1v62 and 1.38x at ff_85C_1v98 in the `trim` bench, a ratio of 1.91
   over corners and crossings, and code 63 stopped at 184.6 MHz at ss. The causes and the fix are in
@@ -173,13 +263,10 @@ schematic) gives 5.25% on both sides.
   the largest step at ff_85C_1v98 was 1.01%. The fixed part is now made of LSB units.
 - **Trim steps under mismatch.** With 1 um by 1 um units and binary upper bits, the `trim_major` bench
   (schematic, 30 mismatch samples at typical) gave worst steps of 0.50% to 1.55%, and 15 samples
-  exceeded 1%. With 4 um2 units (W=2 um, L=2 um) and thermometer segments the same bench was stopped
-  after 20 of its 30 samples for lack of time. Of those, 5 exceed 1% and the worst is 1.11% (at 31 to
-  32), against nominal major steps of 0.875% to 0.892% in the `trim` bench at typical. The sigma of a
-  major step is 0.054% to 0.094% of f(32), so three sigma is 0.16% to 0.28% against the 0.1% aimed
-  for. Not fixed. The unit runs in moderate inversion. A W=1 um, L=4 um unit of the same area would
-  run at about twice the overdrive and should roughly halve the spread (by hand, not run), at the cost
-  of about 0.15 V more on vlsb, which the precharge follower and the DAC switches would have to give.
+  exceeded 1%. With 4 um2 units (W=2 um, L=2 um) and thermometer segments, 3 of 30 samples exceeded
+  1% (worst 1.033%) in the CI run of commit 3628287 (extracted core), and a stopped run of 20 samples
+  gave a step sigma of 0.054% to 0.094% of f(32) at the seven transitions. The unit ran in moderate
+  inversion. It is now W=1 um, L=4 um, at about twice the overdrive (see the trim DAC above).
 - **Cross pair sources too low at ss.** The first cut (ML W=10 um at 20 uA/um, RL 1.5 kOhm) put the
   ML sources at 0.29 V at ss_n40C_1v62, which left no room for the injection pair and its tail. ML
   was widened to W=60 um and RL lowered to 1.04 kOhm, which raised the sources to 0.50 V in the core's
@@ -200,6 +287,45 @@ schematic) gives 5.25% on both sides.
 - **Trim bench measured code 0 during start-up.** Without REF the release timer lets the core go about
   100 ns after EN at ss_n40C_1v62, inside the first measuring window, which raised f(0) and cut the
   down range by about 1%. The `trim` bench now holds code 0 until 200 ns.
+- **More coupling plates delayed bias-good.** Four plates on each gate with 2 kOhm resistors raised
+  the REF share across the gates from 80.5% to 88.2% of the pin at ff, and so did three plates each
+  with 3 kOhm (scratch runs like those of the table above). In a scratch run at ss_n40C_1v62
+  (extracted core, REF on, code 32) they moved bias-good from 58.0 ns to 90.1 ns and 74.7 ns after EN,
+  because the vinj boost is sized for about 4.5 pF of gates and plates. The plates stay at two.
+- **Plate moved from gate_q to gate_i.** Three plates on gate_i and one on gate_q (7 kOhm on gate_q
+  for the same settling) keep the vinj load, but gate_q then follows gate_i through the injection
+  pair's common source (1.9 mV against 0.7 mV), and the share across the gates rose only from 80.5%
+  to 81.9%. Dropped.
+- **4 kOhm gate resistors upset the vinj boost.** With 4 kOhm the share rose to 84.6% and the core
+  alone at ff locked over +3.0% and -3.0%, but not +3.25% (`core` bench, extracted core, code 32 at
+  265.75 MHz, stopped before the last bisection of the lower edge). The `startup` bench then gave a
+  bias error of 6.08% at release at ff_85C_1v98, against 5% allowed and 3.17% with 2 kOhm, because
+  the boost sense sees vinj reach its target while the gates behind the larger resistors still draw
+  charge. At ss the gates were still 22 mV low at release. The resistors are back at 2 kOhm.
+- **1 kOhm gate resistors shunted the gate.** With four plates a side and 1 kOhm to keep the gates'
+  settling time, the resistors drew about as much current as the gate capacitance, and the series
+  switch lost 8.5% of the pin voltage. The gate amplitude rose only 2.8%.
+- **Replica too low for the longer units.** With the replica diodes lengthened to L=2 um to track the
+  new unit, thirteen of them sat 50 mV below vlsb at tt and the follower stopped early (vlsb 28 mV
+  low 5 ns after bias-good). Six sat 52 mV above and left vlsb 21 mV high at release. Eight sit 10 mV
+  above at tt.
+- **Longer units steepened the top steps at ff.** With 97 fixed units the W=1 um, L=4 um unit gave a
+  largest step of 1.0045% at ff_85C_1v98 (60 to 61) in the `trim` bench (extracted core), against
+  0.991% with the old unit. The old steps were flat near 0.98% over the upper half of the codes,
+  while the new ones rise from 0.92% to 1.0%, probably because the old units lost current as the DAC
+  output fell at high codes (not checked). 98 fixed units bring the step to 0.993% and cost 0.2% of
+  the down range and 0.1% of the up range at ss.
+- **Trim bench read the step after a jump too early.** The first `trim_major` run with the new units
+  gave major steps of 0.52% to 0.79%, well below the nominal 0.85%, in each of the six samples it
+  finished. After the jump from code 8 to 15, seven units leave triode and hand their channel charge to vlsb, which the bank
+  returns with a time constant of 10 to 15 ns, so f(15) was still about 0.3% high at the end of the
+  50 ns hold. The bench now holds a code reached by a jump for 100 ns.
+- **Precharge follower too weak for the longer units.** With the follower at W=10 um the new units
+  left vlsb 12.8 mV low at release at ss_n40C_1v62 with REF (scratch run as in the table above), and
+  `lock_time` at ss gave 124.4 ns against 112.3 ns in the CI run of commit 3628287, with a spread of
+  35.9 ns over the enable instants. A follower of W=20 um leaves 3.6 mV, and `lock_time` at ss then
+  gives 107.3 ns. With nine replica diodes as well it left 6.3 mV low at ss and 12.7 mV high after a
+  long hold at tt, so the replica stays at eight.
 
 ## Bias and reference slicer
 
