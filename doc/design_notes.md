@@ -216,8 +216,12 @@ The first row was run from a copy of this tree with the earlier gamil_trim netli
 run of commit 3628287 (112.3 ns), so the wider series switch alone does not move the lock time.
 `lock_range` at ff_85C_1v98 (`signoff sim signoff/gamil.toml lock_range --corner ff_85C_1v98 -j 1`,
 extracted core) now picks code 6 (200.53 MHz) and gives 3.75% on both sides, against 3.75% up and
-3.5% down at code 4 in the CI run. `lock_range` at tt and ss, `weak_lock` at every corner, and
-`lock_time` at tt were not run again.
+3.5% down at code 4 in the CI run. `lock_time` at ff_85C_1v98 (same command, code 6) gives 120.1 ns
+with a spread of 32.9 ns, against 51.0 ns and 7.8 ns at code 4 in the CI run. This is a regression of
+the final design that we have not traced. vlsb at release was not measured at ff with the wider
+follower, and a follower that overshoots after the short hold at ff is the first suspect. The run
+from the copy with the earlier gamil_trim was not made at ff. `lock_range` at tt and ss, `weak_lock`
+at every corner (a run at ff was stopped unfinished), and `lock_time` at tt were not run again.
 
 ### Failures
 
