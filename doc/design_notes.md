@@ -218,9 +218,12 @@ run of commit 3628287 (112.3 ns), so the wider series switch alone does not move
 extracted core) now picks code 6 (200.53 MHz) and gives 3.75% on both sides, against 3.75% up and
 3.5% down at code 4 in the CI run. `lock_time` at ff_85C_1v98 (same command, code 6) gives 120.1 ns
 with a spread of 32.9 ns, against 51.0 ns and 7.8 ns at code 4 in the CI run. This is a regression of
-the final design that we have not traced. vlsb at release was not measured at ff with the wider
-follower, and a follower that overshoots after the short hold at ff is the first suspect. The run
-from the copy with the earlier gamil_trim was not made at ff. `lock_range` at tt and ss, `weak_lock`
+the final design that we have not fixed. A scratch run as in the trim DAC table (ff_85C_1v98, REF on)
+puts vlsb 34.2 mV high at release, 23.5 mV at 5 ns and 6.0 mV at 20 ns, against 18.1, 7.6 and
+0.6 mV with the earlier unit (code 4). The overshoot is about as large in current, but the slower
+bank keeps the tune current high for longer, which is the likely cause. A follower that fades out
+lower at ff, or a faster bank, is the next step. The run from the copy with the earlier gamil_trim
+was not made at ff. `lock_range` at tt and ss, `weak_lock`
 at every corner (a run at ff was stopped unfinished), and `lock_time` at tt were not run again.
 
 ### Failures
