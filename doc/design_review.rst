@@ -227,3 +227,25 @@ still fails, the last column says so, and the row stands in the pending list of 
      - Minor
      - The post prints the settling figures before it times the release.
      - The ``startup_kick_on_wrong_node`` fault: ``startup`` reads 400 ns at every corner.
+   * - 30
+     - With W=2 um, L=2 um units in moderate inversion, 3 of 30 mismatch samples at typical had a
+       segment step above 1% (worst 1.033%).
+     - Serious
+     - Units of W=1 um, L=4 um (same area, about twice the overdrive) and 98 fixed units. The step
+       sigma fell by about half, to 0.029% to 0.042% of f(32), still above the 0.1% three-sigma aim.
+     - ``trim_step_mismatch`` (``trim_major``, 30 samples), with every code reached by a jump held for
+       100 ns because vlsb returns more slowly with the longer unit.
+   * - 31
+     - The core alone locked over 2.75% at code 32 at ff_85C_1v98. The 4 um series switch of the REF
+       path lost 4% of the pin voltage there, because the gate bias current passes it in phase.
+     - Serious
+     - A 16 um series switch, which raises the REF share across the injection gates from 80.5% to
+       83.2%. More plates or larger gate resistors delayed the injection bias at enable.
+     - ``core_lock_range`` on the core alone at every corner.
+   * - 32
+     - With the longer DAC unit the precharged vlsb sits 34 mV high at release at ff_85C_1v98 and the
+       bank takes 10 to 15 ns to pull it back, so the worst lock time there rose from 51.0 ns to
+       120.1 ns, and the spread over enable instants from 7.8 ns to 32.9 ns.
+     - Moderate
+     - Not fixed. A follower that fades out lower at ff, or a faster bank.
+     - ``lock_time`` at ff_85C_1v98 (limit 200 ns, met). The 100 ns aim stands in the pending list.
