@@ -1,11 +1,9 @@
 import math
-import os
-import subprocess
-import sys
 
 import pytest
 
-BENCHES = os.path.join(os.path.dirname(__file__), "..", "benches")
+from posts import figure, run_post
+
 
 
 def write_outputs(folder, lag_p, lag_n, frequency=200e6, stop=450e-9, step=10e-12):
@@ -23,16 +21,7 @@ def write_outputs(folder, lag_p, lag_n, frequency=200e6, stop=450e-9, step=10e-1
 
 
 def run_iq_phase(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8")
-    return subprocess.run([sys.executable, os.path.join(BENCHES, "iq_phase.py")], env=environment,
-                          capture_output=True, text=True)
-
-
-def figure(output, name):
-    for line in output.splitlines():
-        if line.startswith(f"{name} = "):
-            return float(line.split("=")[1])
-    raise AssertionError(f"{name} not printed")
+    return run_post("iq_phase.py", folder, "1.8")
 
 
 @pytest.mark.parametrize("lag, expected", [(91.0, 1.0), (89.0, -1.0)])

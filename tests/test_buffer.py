@@ -1,11 +1,9 @@
 import math
-import os
-import subprocess
-import sys
 
 import pytest
 
-BENCHES = os.path.join(os.path.dirname(__file__), "..", "benches")
+from posts import figure, run_post
+
 INPUTS = ["xlo.xbufi.sb_in_p", "xlo.xbufi.sb_in_n", "xlo.xbufq.sb_in_p", "xlo.xbufq.sb_in_n"]
 PINS = ["ip", "in", "qp", "qn"]
 
@@ -24,16 +22,7 @@ def write_run(folder, pin_level, trip=0.6, swing=0.3, frequency=165e6, stop=400e
 
 
 def run_buffer(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.62")
-    return subprocess.run([sys.executable, os.path.join(BENCHES, "buffer.py")], env=environment,
-                          capture_output=True, text=True)
-
-
-def figure(output, name):
-    for line in output.splitlines():
-        if line.startswith(f"{name} = "):
-            return float(line.split("=")[1])
-    raise AssertionError(f"{name} not printed")
+    return run_post("buffer.py", folder, "1.62")
 
 
 def toggling(angle):
