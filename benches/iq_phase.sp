@@ -3,8 +3,9 @@ Gamil I/Q phase error at the buffer outputs, locked at the code nearest 200 MHz 
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/trim_code.spice
 
-* One fixed code for every sample and corner, so no sample is trimmed on its own.
-.param code=25
+* One fixed code for every sample and corner, so no sample is trimmed on its own. It is the code
+* nearest 200 MHz at typical that the lock benches pick, and must follow the core when it moves.
+.param code=29
 
 .control
 set num_threads=1
