@@ -245,7 +245,14 @@ still fails, the last column says so, and the row stands in the pending list of 
    * - 32
      - With the longer DAC unit the precharged vlsb sits 34 mV high at release at ff_85C_1v98 and the
        bank takes 10 to 15 ns to pull it back, so the worst lock time there rose from 51.0 ns to
-       120.1 ns, and the spread over enable instants from 7.8 ns to 32.9 ns.
+       120.1 ns, and the spread over enable instants from 7.8 ns to 32.9 ns. The CI run of ae1a8a3
+       gives 107.0, 159.5 and 119.4 ns at tt, ss and ff.
      - Moderate
      - Not fixed. A follower that fades out lower at ff, or a faster bank.
      - ``lock_time`` at ff_85C_1v98 (limit 200 ns, met). The 100 ns aim stands in the pending list.
+   * - 33
+     - ``iq_phase`` named code 25 after the DAC and buffer changes moved the code nearest 200 MHz at
+       typical to 29, and 6 of 30 samples did not lock.
+     - Serious
+     - The deck runs code 29, and its comment says that the code follows the core.
+     - ``iq_phase`` (30 samples at typical): a sample that is not locked fails.

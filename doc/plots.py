@@ -48,7 +48,7 @@ def lock_time(run):
     for side in ("above", "below"):
         pattern = re.compile(rf"{side} phase +([\d.]+) deg: ([\d.]+) ns")
         found = [pattern.match(line) for line in log_lines(run, "lock_time", "tt_25C_1v80")]
-        points = [(float(match.group(1)), float(match.group(2))) for match in found if match]
+        points = sorted((float(match.group(1)), float(match.group(2))) for match in found if match)
         if not points:
             sys.exit(f"lock_time: no {side} sweep points in the log")
         axes.plot([phase for phase, _ in points], [value for _, value in points], marker=".",

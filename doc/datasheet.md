@@ -23,7 +23,7 @@ ff_85C_1v98 with R and C low).
   antiphase and pulls the core's 2f component into step with the reference.
 - The frequency follows f = Itune / (2 C RL Ilevel). Itune comes from two matched trim DACs and
   Ilevel from the injection pair's tail, both built from the same vbn units, so the frequency is set
-  by RL and C. Each DAC has a fixed part of 97 LSB units, three binary bits and seven thermometer
+  by RL and C. Each DAC has a fixed part of 98 LSB units, three binary bits and seven thermometer
   segments of eight units. Code 32 is untrimmed.
 - Each output buffer is a CML pair AC-coupled into self-biased inverters, which sit at their own trip
   point at every corner, followed by the pin drivers.
@@ -41,41 +41,41 @@ ff_85C_1v98 with R and C low).
 1. Power up with EN low. Release RST_N.
 2. Choose the TRIM code whose free-running frequency is nearest 200 MHz. The intended production
    step reads COUNT with TEST high. Until the logic bench checks that path, the code comes from the
-   `trim` bench's law at the part's corner (code 25 at typical).
+   `trim` bench's law at the part's corner (code 29 at typical).
 3. Set TEST low and EN high. The outputs lock within 200 ns of EN, and LOCK rises after the next full
    window.
 
 ## Performance
 
-Figures from the CI run of commit 3628287 on 2026-12-24 (`.ci/run` on a clean clone), with the core
+Figures from the CI run of commit ae1a8a3 on 2026-12-25 (`.ci/run` on a clean clone), with the core
 simulated from its extracted layout and the other blocks from their schematics, both buffers loaded
-by 50 fF on each output and the reference at -30 dBm behind 50 ohm. Rows marked open stand in the
-pending list of the sign-off configuration.
+by 50 fF on each output and the reference at -30 dBm behind 50 ohm. The I/Q row comes from a
+`signoff sim` of `iq_phase` after that run, because the CI run still named a stale code (see the
+design notes). Rows marked open stand in the pending list of the sign-off configuration.
 
 | parameter | limit | tt_25C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | bench |
 |---|---|---|---|---|---|
-| free-running frequency at code 32 | | 212.4 MHz | 165.0 MHz | 273.6 MHz | `trim` |
-| trim code nearest 200 MHz | | 25 | 59 | 4 | `lock_time` |
-| trim range below code 32 | at least 25% | 27.92% | 24.97% (open) | 30.48% | `trim` |
-| trim range above code 32 | at least 25% | 27.40% | 24.03% (open) | 30.44% | `trim` |
-| largest trim step | at most 1% | 0.887% | 0.789% | 0.991% | `trim` |
-| lock range at -30 dBm, smaller side | at least 3% | 4.25% | 5.0% | 3.5% | `lock_range` |
-| lock time, EN to within 5 degrees, worst of 128 instants | at most 200 ns | 85.2 ns | 112.3 ns | 51.0 ns | `lock_time` |
-| bias settled after EN, an EN pulse or a supply ramp | at most 50 ns | 31.9 ns | 42.8 ns | 28.4 ns | `startup` |
-| EN to release of the core | | 40.1 ns | 63.6 ns | 32.1 ns | `startup` |
-| frequency error, locked, with the self-test logic | at most 50 ppm | 0.004 ppm | not locked (open) | 0.042 ppm | `system` |
+| free-running frequency at code 32 | | 205.3 MHz | 162.4 MHz | 261.6 MHz | `trim` |
+| trim code nearest 200 MHz | | 29 | 61 | 7 | `lock_time` |
+| trim range below code 32 | at least 25% | 27.84% | 24.72% (open) | 30.22% | `trim` |
+| trim range above code 32 | at least 25% | 27.66% | 24.27% (open) | 30.77% | `trim` |
+| largest trim step | at most 1% | 0.914% | 0.819% | 1.018% (open) | `trim` |
+| lock range at -30 dBm, smaller side | at least 3% | 4.5% | 5.25% | 3.75% | `lock_range` |
+| lock range at -40 dBm, smaller side (stretch) | at least 1% | 1.25% | 1.25% | 0.75% | `weak_lock` |
+| lock time, EN to within 5 degrees, worst over the sweep | at most 200 ns | 107.0 ns | 159.5 ns | 119.4 ns | `lock_time` |
+| bias settled after EN, an EN pulse or a supply ramp | at most 50 ns | 33.7 ns | 42.4 ns | 27.7 ns | `startup` |
+| EN to release of the core | | 35.1 ns | 48.6 ns | 27.1 ns | `startup` |
+| frequency error, locked, with the self-test logic | at most 50 ppm | 0.078 ppm | 0.041 ppm | 0.081 ppm | `system` |
 | LOCK raised | raised | yes | | | `system` |
-| VDDA current, locked | at most 3 mA | 2.909 mA | | | `supply` |
-| VDDA current, EN low | at most 2 uA | 0.0015 uA | 0.0011 uA | 0.037 uA | `powerdown` |
-| self-biased inverter input beyond its trip point | at least 150 mV | 314 mV | 220 mV | 197 mV | `buffer` |
-| I/Q phase error, signed, 30 mismatch samples | at most 1 degree sigma | 0.39 degree sigma, all 30 locked | | | `iq_phase` |
+| VDDA current, locked | at most 3 mA | 2.911 mA | | | `supply` |
+| VDDA current, EN low | at most 2 uA | 0.0021 uA | 0.0015 uA | 0.031 uA | `powerdown` |
+| self-biased inverter input beyond its trip point | at least 150 mV | 307 mV | 252 mV | 248 mV | `buffer` |
+| I/Q phase error, signed, 30 mismatch samples, code 29 | at most 1 degree sigma | 0.393 degree sigma, all 30 locked | | | `iq_phase` |
 
-At ss_n40C_1v62 the `buffer` bench (code 32, 165 MHz, with the 400 MHz reference) saw no pin cross
-mid-supply after 300 ns, although the self-biased inverter inputs swing 220 mV beyond their trip
-point: the pins stayed between 1.14 V and 1.62 V. The lock benches at the same corner, at code 59
-near 200 MHz, see every edge at the pins within 200 ns of EN, but in the longer `system` run at ss
-LOCK stays low and the pins stop crossing mid-supply once the self-biased inverters settle. The
-design notes keep this case open.
+The lock time meets its limit at every corner, but the time from release to lock grew with the
+longer trim DAC unit, whose gate line is still settling when the core is released. The largest trim
+step at ff_85C_1v98 (1.018%) and the trim ranges at ss_n40C_1v62 (24.72% and 24.27%) miss their limits. These cases are open
+in the design notes.
 
 ## Curves
 
@@ -85,8 +85,9 @@ design notes keep this case open.
 
 ![Lock time against the reference phase at EN, 2% above and below, typical](plots/lock_time.png)
 
-The core is released on a `ref_clk` edge, so the lock time hardly moves with the phase of the
-reference at EN (83 to 85 ns above, 73 to 85 ns below, at typical).
+The core is released on a `ref_clk` edge, so the lock time moves little with the phase of the
+reference at EN above the free-running frequency (87 to 94 ns at typical). Below it the DAC line's
+drift after release spreads it from 68 to 107 ns.
 
 ![Drawn core and injection pair](plots/layout.png)
 

@@ -917,6 +917,11 @@ code 25) gives a signed sigma of 0.39 degree (0.385 over the samples, mean -0.05
 to +0.88 degree), and every sample locks within 35 ppm of 200 MHz. The contribution table was not
 taken again for the new RL and the extracted core.
 
+With the new buffer (self-biased inverters of 4/0.5 and 16/0.5, CML pair of 28/0.25) and the
+W=1 um, L=4 um DAC unit, `signoff sim signoff/gamil.toml iq_phase --corner tt_25C_1v80 --samples 30`
+(code 29, extracted core) gives a signed sigma of 0.393 degree with all 30 samples locked. The
+contribution table above still uses the earlier inverter and DAC unit sizes.
+
 ### Not covered
 
 The table leaves out devices that carry no signal current while the core runs (the hold kicks, the
@@ -995,6 +1000,38 @@ Both edges give the same worst lock time to within 1.2 ns, and the time from rel
 46 ns at tt and 52 ns at ss) does not move with the start phase. Both starts therefore lie inside the
 window that the lock range allows, and the rising edge stays. The lock times step by one output
 period (5 ns) across the sweep, because the settled phase is read once a cycle.
+
+### With the longer DAC unit and the new buffer
+
+The CI run of commit ae1a8a3 (`.ci/run` on a clean clone, extracted core) has the W=1 um, L=4 um DAC
+unit, the buffers with the 28/0.25 CML pair and the bias that releases the core earlier at ss. The
+buffer pair loads the core more, so f(32) falls to 205.3 MHz at tt_25C_1v80, 162.4 MHz at
+ss_n40C_1v62 and 261.6 MHz at ff_85C_1v98, and the code nearest 200 MHz moves up by two to three
+codes:
+
+| corner | code | EN to release | release to first output crossing | worst lock time | spread over the sweep | lock range, up and down |
+|---|---|---|---|---|---|---|
+| tt_25C_1v80 | 29 | 34.4 ns | 5.09 ns | 107.0 ns | 38.8 ns | 4.5%, 4.5% |
+| ss_n40C_1v62 | 61 | 47.7 ns | 8.08 ns | 159.5 ns | 72.1 ns | 5.25%, 5.25% |
+| ff_85C_1v98 | 7 | 29.0 ns | 4.23 ns | 119.4 ns | 35.2 ns | 3.75%, 3.75% |
+
+The release now comes 5 to 12 ns earlier, but the time from release to lock more than doubled and
+the spread over enable instants is back to 35 to 72 ns (13 refined instants at tt and 38 at ss). With the
+longer unit the DAC line is still settling when the core is released (the trim DAC notes give
+vlsb against final), so the core starts at a tune current that drifts through the first 10 to 30 ns
+and the aligned start no longer lands at a fixed phase. Every corner still meets the specification's
+200 ns, but the 100 ns aim is missed at every corner. Not fixed. A bias-good that also waits for vlsb
+to settle, or a bank that pulls vlsb back within a few ns, should restore the figures of the earlier
+unit.
+
+- **Fixed I/Q code left behind.** `iq_phase` runs every sample at one code, and the deck still named
+  code 25 after the core moved. At 193 to 197 MHz there, 6 of the 30 samples of the CI run of
+  ae1a8a3 did not lock. The deck now runs code 29, and `signoff sim signoff/gamil.toml iq_phase
+  --corner tt_25C_1v80 --samples 30` gives a signed sigma of 0.393 degree with every sample locked.
+- **Trim step at ff over 1%.** The same CI run gives a largest step of 1.018% at ff_85C_1v98 (0.914%
+  at typical, 0.819% at ss) and 2 of 30 `trim_major` samples above 1% (worst 1.011%), against
+  0.993% and 0.9928% with the earlier buffer. The heavier core load steepened f against the tune
+  current. Both rows stand in the pending list, with the range trade-off of the trim DAC.
 
 ## Layout
 
