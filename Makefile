@@ -47,7 +47,8 @@ crossings: build
 	mkdir -p build/crossings
 	printf '%s\n' $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(bench):$(corner))) | \
 	xargs -P $(JOBS) -I{} sh -c 'bench=$${1%%:*}; corner=$${1#*:}; \
-	signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+		> build/crossings/$$bench.$$corner.log 2>&1; \
 	echo "$$bench $$corner exit $$?"; tail -n 3 build/crossings/$$bench.$$corner.log' _ {}
 
 mismatch100: build
