@@ -122,6 +122,6 @@ make check        # the tests alone
 frequency. `make trim CORNER=ss_n40C_1v62` (or any other bench name) runs one bench at one corner.
 
 CI measured 22 minutes of wall time (156 CPU minutes) for `.ci/run` on a clean clone of commit
-e4d1e02, the first cut. The run of commit 3628287, with the extracted core, the 64-instant lock
-sweep at every corner and the start-up rows under mismatch, took more than an hour on 8 cores, which
-stands in the pending list.
+e4d1e02, the first cut. The run of commit ae1a8a3, with the extracted core, the 64-instant lock
+sweep at every corner and the start-up rows under mismatch, took 93 minutes on 8 cores, with other
+runs on the machine for part of it. That stands in the pending list.

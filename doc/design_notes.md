@@ -201,7 +201,8 @@ now 3.0% (up 3.25%, down 3.0%) with the wider series switch and the new DAC unit
 offset and the edge lies less than 0.25% beyond it. The margin is small: -3.25% does not lock. Part
 of the gain may come from the lower f(32) of the new unit rather than from the 3.5% more REF across
 the gates, and no run separates the two. The tt and ss rows (5.75% and about 5% before) were not run
-again.
+again. With the new buffer, the CI run of commit ae1a8a3 gives 3.25% at ff_85C_1v98 (code 32 at
+261.6 MHz), 4.5% at tt_25C_1v80 and 6% at ss_n40C_1v62, and `signoff run signoff/gamil_core.toml` passes.
 
 `lock_time` at ss_n40C_1v62 (`signoff sim signoff/gamil.toml lock_time --corner ss_n40C_1v62 -j 1`,
 extracted core, code 59) gives:
