@@ -1034,6 +1034,26 @@ unit.
   0.993% and 0.9928% with the earlier buffer. The heavier core load steepened f against the tune
   current. Both rows stand in the pending list, with the range trade-off of the trim DAC.
 
+## Crossings
+
+`make crossings` runs each block's shortest bench at the four crossings of `benches/crossings.toml`
+(extracted core, other blocks from their schematics, the tree of commit ae1a8a3 with the I/Q code
+change). Two cases miss:
+
+| bench | ff_85C_1v62 | ff_85C_1v80_rchigh | ss_n40C_1v80_rclow | ss_n40C_1v62_rctyp |
+|---|---|---|---|---|
+| `startup`, settle_ns | 31.7 ns | 36.5 ns | 44.8 ns | 81.3 ns (missed) |
+| `buffer`, margin and edges | 182.3 mV, 25 | 321.4 mV, 16 | 286.2 mV, 26 | 276.8 mV, 20 |
+| `trim`, down and up | 28.50%, 28.36% | 28.45%, 28.78% | 26.75%, 26.15% | 25.26%, 24.71% (missed) |
+| `trim`, largest step | 0.932% | 0.962% | 0.860% | 0.816% |
+| `trim`, code nearest 200 MHz | 7 (199.86 MHz) | 53 (200.40 MHz) | 4 (199.01 MHz) | |
+| `system`, code and frequency error | 7, 0.014 ppm | 53, 0.0001 ppm | 4, 0.030 ppm | 32, 0.002 ppm |
+
+Every crossing locks with its logic, and every one has a code near 200 MHz with at least two codes
+to spare at each end. The start-up miss at ss_n40C_1v62_rctyp is the supply ramp case, where the
+bias loop starts 48 ns after the ramp ends (see the bias failures). The up range there misses 25%
+for the same reason as at ss_n40C_1v62. Both stand in the pending list.
+
 ## Layout
 
 The core and its injection pair are drawn by `layout/gamil_core.tcl` from the kit's device
