@@ -923,6 +923,11 @@ W=1 um, L=4 um DAC unit, `signoff sim signoff/gamil.toml iq_phase --corner tt_25
 (code 29, extracted core) gives a signed sigma of 0.393 degree with all 30 samples locked. The
 contribution table above still uses the earlier inverter and DAC unit sizes.
 
+`make mismatch100` (the same bench over 100 samples, run as `signoff sim signoff/gamil.toml iq_phase
+--corner tt_25C_1v80 --samples 100 -j 8` on the tree of commit bc535f7, extracted core) gives a
+signed sigma of 0.375 degree, a mean of -0.10 degree and errors from -1.02 to +0.90 degree, with all
+100 samples locked within 0.01 MHz of 200 MHz.
+
 ### Not covered
 
 The table leaves out devices that carry no signal current while the core runs (the hold kicks, the
