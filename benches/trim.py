@@ -30,9 +30,8 @@ def schedule(codes):
     return moments
 
 
-def trim_sources(codes, vdd):
-    """One PWL source a bit, holding each code of the list for its time in schedule()."""
-    moments = schedule(codes)
+def trim_sources(codes, moments, vdd):
+    """One PWL source a bit, holding each code of the list from the start of its hold in moments."""
     sources = []
     for bit in range(6):
         level = (codes[0] >> bit) & 1
@@ -40,7 +39,7 @@ def trim_sources(codes, vdd):
         for index, code in enumerate(codes):
             value = (code >> bit) & 1
             if value != level:
-                moment = moments[index - 1][1]
+                moment = moments[index][0]
                 points += [(moment, level * vdd), (moment + EDGE, value * vdd)]
                 level = value
         text = " ".join(f"{moment:.6g} {value:.4g}" for moment, value in points)
@@ -55,7 +54,7 @@ def sweep(codes):
     stop = moments[-1][1]
     control = ["save " + " ".join(session.CORE)] + session.tran_lines(f"{stop:g}", "trim.txt", session.CORE)
     text = session.deck("Gamil trim sweep, free running, injection off", {"ref_mv": 0, "test_level": 1},
-                        control, trim_sources(codes, vdd))
+                        control, trim_sources(codes, moments, vdd))
     session.run("trim", text)
 
     table = session.waveform("trim.txt", session.CORE)

@@ -5,7 +5,6 @@ import pytest
 from posts import figure, run_post
 
 
-
 def write_outputs(folder, lag_p, lag_n, frequency=200e6, stop=450e-9, step=10e-12):
     """CMOS-like outputs: IP at phase 0, IN inverted, QP and QN lagging by the given angles."""
     lines = ["time v(ip) v(in) v(qp) v(qn)"]
