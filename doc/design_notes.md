@@ -1077,6 +1077,43 @@ above a metal 2 bus.
   about 100 fF on each output, comes from the pair routing (24 fF between oip and oin, 16 fF to the
   stage's tail) and from the bus.
 
+## CI time
+
+A clean-clone `.ci/run` took 93 minutes on 8 cores for commit ae1a8a3 and 86 minutes for commit
+2953e29, against the 30 minutes aimed for. The `spec` check of the CI run of commit ae1a8a3 took 79
+minutes, and its run folders give the wall time of each bench and corner. The machine ran about 17 ngspice processes on 8 cores for most of it,
+because `lock_time` starts four sessions at each corner.
+
+| bench | runs | wall minutes, each | simulated time, each |
+|---|---|---|---|
+| `lock_time` | 3 corners, 4 sessions of 16 to 32 instants | 26 to 29 | 195 ns an instant |
+| `system`, `system_noref` | 3 corners each | 14 to 28 | 5.9 us with the logic |
+| `lock_range`, `weak_lock` | 3 corners each | 14 to 25 | 500 ns, 8 to 12 runs |
+| `trim_major` | 30 samples | about 2 | 1.2 us |
+| `trim` | 3 corners | 5 to 6 | 3.4 us |
+| `iq_phase` | 30 samples | 1 to 3 | 450 ns |
+| `startup_mismatch` | 60 samples | 0.5 to 1 | 330 ns |
+| the rest | | under 7 | |
+
+Scratch runs on a quiet machine (the `system` deck of that run at tt_25C_1v80, cut to 1.5 us, and the
+`trim` deck at ff_85C_1v98) give about 3 CPU minutes a simulated microsecond with the logic and 1.7
+without it. The whole specification then costs about 450 CPU minutes, so 8 cores need at least 56
+minutes. Three ways to cut it were tried:
+
+- **KLU solver.** Adopted. The same edges to within 1 ps, in about two thirds of the time.
+- **Larger time step.** A largest step of 100 ps instead of 50 ps cuts a lock run by 26% and a
+  co-simulated run by only 5%, because the logic's bridges add a time point at each clock edge
+  (48195 points in 1.5 us with the logic against 31048 without). It moves the free-running frequency,
+  which the `trim` rows read to 0.01%: at ff_85C_1v98 the largest step reads 1.0337% with 100 ps,
+  1.0182% with 50 ps and 1.0159% with 25 ps, and single frequencies move by up to 0.19%. Only
+  `lock_time` keeps 100 ps, where the settle instant moved by under 0.01 ns. Not adopted elsewhere.
+- **Looser reltol.** reltol=2e-3 saves 12% on a lock run and moves the locked edges by up to 3.6 ps.
+  Not adopted, because the `start_repeat` row and the I/Q figures rest on the default tolerance.
+
+The row stays open. Reaching 30 minutes means fewer or shorter runs than the specification's rows
+call for (64 enable instants for each offset sign at three corners, one 5.9 us co-simulation for each
+corner and case, 30 samples for three rows).
+
 ## Benches
 
 - **Signed I/Q error held to a maximum.** The first `iq_phase` bench printed the signed error, so a
