@@ -1110,6 +1110,10 @@ minutes. Three ways to cut it were tried:
 - **Looser reltol.** reltol=2e-3 saves 12% on a lock run and moves the locked edges by up to 3.6 ps.
   Not adopted, because the `start_repeat` row and the I/Q figures rest on the default tolerance.
 
+In that run `signoff` started the benches in the order of their rows, and `system_noref`, whose row
+came last, ran its three 5.9 us corners alone for the last 20 minutes on three of the eight cores.
+Its row now comes first among the project's own rows, so the short mismatch runs fill the end.
+
 The row stays open. Reaching 30 minutes means fewer or shorter runs than the specification's rows
 call for (64 enable instants for each offset sign at three corners, one 5.9 us co-simulation for each
 corner and case, 30 samples for three rows).
