@@ -35,21 +35,13 @@ XBP bias_p bias_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3
 XOFFBP bias_p en_buf VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; EN low parks bias_p at VDDA
 
 * START-UP
-* kick is armed high while EN is low and cleared by gate_n once the loop runs, so the branch
-* then carries no current
+* kick is armed high while EN is low, or through the capacitor on a supply ramp, and is
+* cleared by gate_n once the loop runs, so the branch then carries no current
 XKPRE kick en_buf VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; arms kick while EN is low
-XKCAP VDDA kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 30 fF, 0.13 pF held the kick on after EN
+XKCAP VDDA kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 30 fF, arms kick on a supply ramp
 XKCLR kick gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, holds the kick until the loop is well up
 XKICK gate_p kick kick_source VSSA sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74 ; pulls gate_p hard enough to start within a few ns
 XKSW kick_source en_buf VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 ; opens the kick path while EN is low
-
-* On a supply ramp with EN high, kick stays near XKICK's threshold at ss, -40 C and 1.62 V, and
-* the loop would start only after the ramp. ramp_kick is armed by its capacitor on the ramp
-* instead, and is held empty while EN is low, so it adds nothing to the kick after EN.
-XRKCAP VDDA ramp_kick sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 0.1 pF, lifts ramp_kick to 90% of VDDA
-XRKEN ramp_kick en_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; EN low empties ramp_kick
-XRKCLR ramp_kick gate_n VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak like XKCLR
-XRKICK gate_p ramp_kick kick_source VSSA sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a quarter of XKICK, the ramp leaves time
 
 * VBN OUTPUT
 * vbn has its own PMOS line of L=1 um units (W=8 um at 10 uA), which holds the mirror between
