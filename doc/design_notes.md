@@ -379,10 +379,13 @@ The crossings (`signoff sim benches/crossings.toml startup --corner CORNER -j 1`
 | ff_85C_1v62 | 31.8 | 34.9 | 3.15% |
 | ff_85C_1v80_rchigh | 36.4 | 42.6 | 3.35% |
 | ss_n40C_1v80_rclow | 44.7 (ramp) | 32.6 | 3.53% |
-| ss_n40C_1v62_rctyp | 81.3 (ramp), 37.6 after the EN edge | 45.8 | 2.19% |
+| ss_n40C_1v62_rctyp | 81.3 (ramp), 37.6 after the EN edge | 45.8 | 2.26% |
 
 The last crossing misses the 50 ns of the `startup` row on the supply ramp, where the same cells
-before these changes gave 44.9 ns (see Failures). The crossings are not part of the CI run.
+before these changes gave 44.9 ns. A rerun on this tree gave the same 81.3 ns. A kick that
+starts the loop during the ramp there also brings bias-good up early at tt and ff, and the
+`startup` bench then prints no `release_held_on_ramp` figure at those corners (see Failures), so
+this miss stays open. The crossings are not part of the CI run.
 
 ### Matching
 
@@ -561,8 +564,36 @@ bias-good, the only sense that runs after the boost. The `powerdown` bench at ff
   kick 15 to 25 mV lower. XKCAP at 0.13 pF instead of 30 fF started the loop at 1.3 V during the
   ramp (scratch copy of the ramp), but then the kick held on after EN. The `startup` bench at
   ss_n40C_1v62 gave 67.2 ns after the EN edge, and after the EN pulse the bias never started again,
-  so XKCAP stays at 30 fF. The crossing still misses on the ramp. The kick must be armed on a ramp
-  without the larger charge it then holds after EN, for example by a clear that acts before EN.
+  so XKCAP stays at 30 fF. The two attempts below failed as well, and the crossing still misses
+  on the ramp.
+- **Separate ramp kick.** In commit cafd740 a second kick device (XRKICK, W=4 um, L=1 um, through
+  XKSW) had its gate on its own node, armed by a 0.1 pF MIM capacitor from VDDA. That node was
+  emptied by en_b while EN was low and cleared by gate_n like kick, so it held no charge when EN
+  rose, and the EN edge and the EN pulse did not move (settle_ns of 33.7, 42.3 and 27.7 ns at tt,
+  ss and ff). On the ramp the node rose to 90% of VDDA and the loop started as soon as en_buf
+  rose, so ramp_settle_ns was 0 at the three sign-off corners and at all four crossings. But
+  bias-good then rose early in the ramp at tt and ff as well, at 1.31 V (73% of the final supply)
+  at tt_25C_1v80 and 1.24 V (62%) at ff_85C_1v98. The `startup` bench judges `run` on the ramp
+  only above 75% of the final supply, so it printed no ramp_held_run_pct, and
+  `release_held_on_ramp` was not measured at tt, ff, ff_85C_1v62 and ff_85C_1v80_rchigh. In the
+  saved waveforms `run` stayed below 0.003% of the supply from half supply until bias-good. The
+  release timer also ran at a lower supply, and `release_timer` at ss rose from 40.0 to 46.5 ns
+  (at most 50). The same version gave 0.0315 uA in `powerdown` at ff_85C_1v98 and 2.911 mA in
+  `supply` at tt. All these figures come from `signoff sim` of the named benches (extracted core,
+  other cells from their schematics). The ramp kick was taken out.
+- **Wider kick precharge.** XKPRE at W=4 um instead of 1 um lifted kick on the ramp at ss by only
+  10 mV (0.636 V at 700 ns), because XKPRE sits near its own threshold while en_buf lags. In
+  scratch copies of the ramp part of the `startup` deck the probe current entered the 5% band about
+  56 ns after the ramp at ss_n40C_1v62_rctyp, and bias-good at ff_85C_1v98 came 30 ns earlier, at
+  768 ns, only 18 ns after the supply passed 75% of its final value.
+
+  Every change we tried moves the start at ff about as much as at ss. With the present kick the loop
+  creeps up about 280 ns after en_buf rises at both corners (en_buf rises at 750 ns at
+  ss_n40C_1v62_rctyp and at 480 ns at ff_85C_1v98, scratch copies of the ramp deck), and at
+  ff_85C_1v98 bias-good rises 48 ns after the supply passes 75%. A threshold or a coupling ratio
+  cannot start the loop earlier at ss and not at ff, because every threshold is lower at ff. Nor can
+  the bias state gate bias-good, because at ff_85C_1v98 the loop passes through the state it holds
+  at ss and 1.62 V when the supply is at 1.48 V (gate_p at 0.375 V against 0.367 V).
 - **Stronger kick clear.** XKCLR at W=2 um clears the kick earlier, so `gate_n` no longer overshoots
   (0.91 V against 0.94 V), but `bias_p` and the boost gates then charged much more slowly. In a
   scratch copy of the mismatch deck at ss (no mismatch) vinj was at 0.15 V 24 ns after EN against
