@@ -570,17 +570,19 @@ bias-good, the only sense that runs after the boost. The `powerdown` bench at ff
   XKSW) had its gate on its own node, armed by a 0.1 pF MIM capacitor from VDDA. That node was
   emptied by en_b while EN was low and cleared by gate_n like kick, so it held no charge when EN
   rose, and the EN edge and the EN pulse did not move (settle_ns of 33.7, 42.3 and 27.7 ns at tt,
-  ss and ff). On the ramp the node rose to 90% of VDDA and the loop started as soon as en_buf
-  rose, so ramp_settle_ns was 0 at the three sign-off corners and at all four crossings. But
-  bias-good then rose early in the ramp at tt and ff as well, at 1.31 V (73% of the final supply)
-  at tt_25C_1v80 and 1.24 V (62%) at ff_85C_1v98. The `startup` bench judges `run` on the ramp
-  only above 75% of the final supply, so it printed no ramp_held_run_pct, and
-  `release_held_on_ramp` was not measured at tt, ff, ff_85C_1v62 and ff_85C_1v80_rchigh. In the
-  saved waveforms `run` stayed below 0.003% of the supply from half supply until bias-good. The
-  release timer also ran at a lower supply, and `release_timer` at ss rose from 40.0 to 46.5 ns
-  (at most 50). The same version gave 0.0315 uA in `powerdown` at ff_85C_1v98 and 2.911 mA in
-  `supply` at tt. All these figures come from `signoff sim` of the named benches (extracted core,
-  other cells from their schematics). The ramp kick was taken out.
+  ss and ff). On the ramp the node rose to 90% of VDDA and the loop started as soon as en_buf rose,
+  so ramp_settle_ns was 0 at the three sign-off corners and at all four crossings. But bias-good
+  then rose early in the ramp at tt and ff as well, at 1.31 V (73% of the final supply) at
+  tt_25C_1v80 and 1.24 V (62%) at ff_85C_1v98. The `startup` bench judges `run` on the ramp only
+  above 75% of the final supply, so it printed no ramp_held_run_pct, and `release_held_on_ramp` was
+  not measured at tt, ff, ff_85C_1v62 and ff_85C_1v80_rchigh. In the saved waveforms `run` stayed
+  below 0.003% of the supply from half supply until bias-good. The release timer also ran at a
+  lower supply, and `release_timer` at ss rose from 40.0 to 46.5 ns (at most 50). The same version
+  gave 0.0315 uA in `powerdown` at ff_85C_1v98 and 2.911 mA in `supply` at tt. All these figures
+  come from `signoff sim` of the named benches (extracted core, other cells from their schematics).
+  With 30 mismatch samples (`--samples 30 -j 2`) `startup_mismatch` gave 39.1 to 48.2 ns at
+  ss_n40C_1v62 and 26.6 to 29.3 ns at ff_85C_1v98, sample 24 the worst at both. The ramp kick was
+  taken out.
 - **Wider kick precharge.** XKPRE at W=4 um instead of 1 um lifted kick on the ramp at ss by only
   10 mV (0.636 V at 700 ns), because XKPRE sits near its own threshold while en_buf lags. In
   scratch copies of the ramp part of the `startup` deck the probe current entered the 5% band about
