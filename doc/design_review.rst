@@ -256,3 +256,12 @@ still fails, the last column says so, and the row stands in the pending list of 
      - Serious
      - The deck runs code 29, and its comment says that the code follows the core.
      - ``iq_phase`` (30 samples at typical): a sample that is not locked fails.
+   * - 34
+     - At ss_n40C_1v62_rctyp the bias loop does not start during a 1 us supply ramp with EN high. The
+       kick node sits near the kick device's threshold, and the bias settles 81.3 ns after the ramp
+       ends, against 50 ns.
+     - Moderate
+     - Not fixed. A kick armed on the ramp starts the loop there, but it also raises bias-good below
+       75% of the supply at tt and ff, where the ramp row has no window left to judge the release.
+       Four attempts are in the design notes.
+     - ``startup`` at the crossing in ``make crossings``. The miss stands in the pending list.
