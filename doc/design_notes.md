@@ -40,6 +40,40 @@ cycle. `run` enters through a minimum inverter (about 6 fF). The tune-side steer
 on one stage before the dummy gate (`hold`) turns off, so the DAC nodes never lose their path. `run`
 comes from the release cell.
 
+### Frequency after release
+
+The core does not start at its settled frequency. We ran scratch decks of the whole macro built from
+the cells of the CI run of ae1a8a3 (`lock_time` folder, extracted core), at the code `lock_time` picks
+(29, 61 and 7), with TEST high so that the core runs free while REF still clocks the release
+flip-flops, EN at 5 ns, 250 ns long. Settled values are averages over the last 40 ns. The phase is
+the running sum of the period error in LO degrees, counted from the first IP-IN crossing after
+`run` rises.
+
+| corner | vlsb at release | vbn at release | f, first cycle | f, fourth cycle | phase after 8 cycles |
+|---|---|---|---|---|---|
+| tt_25C_1v80 | +9.5 mV | +4.9 mV | +5.6% | +2.9% | -80 degrees |
+| ss_n40C_1v62 | -35.2 mV | +2.1 mV | -19.0% | -5.0% | +208 degrees |
+| ff_85C_1v98 | +34.2 mV | +7.9 mV | +13.1% | +4.4% | -132 degrees |
+
+The frequency error follows the error of vlsb cycle by cycle, at about 1.1% per mV at ss and 0.6 to
+0.9% per mV at tt, which is the LSB unit's gm/I acting on Itune. vlsb returns with the bank's time
+constant of about 10 ns at ss and 12 ns at tt and ff, so the phase runs away for 6 to 8 cycles. The
+other candidates are small in the same runs:
+
+- The DAC nodes and tune nodes settle within 0.5 ns of the changeover, and vlsb moves by less than
+  1 mV across it (ss, 0.2 ns steps).
+- The core's amplitude is 9% above its settled value in the first cycle at ss and 2% at tt, and
+  settles within two cycles.
+- vinj is still 25 to 34 mV low at release at tt and ss and settles over about 50 ns, but at ss the
+  frequency error is below 0.01% by the tenth cycle while vinj is still 18 mV low.
+
+vlsb misses for two reasons. At ss the precharge follower starts late (vlsb leaves ground about 6 ns
+after vbn is up) and slows down about 80 mV short, so vlsb is still 35 mV short at release. At tt
+and ff the follower leaves vlsb above the replica's value, and the DAC line has followed the
+overshoot of vbn during the bias start-up. Because the injection tail follows vbn at once and the DAC
+follows it only with the line's time constant, the 5 to 8 mV that vbn is still high at release
+also becomes an error of Itune over Ilevel. Not fixed (see the failures below).
+
 ### Trim DAC
 
 Every current in the DAC is a multiple of one LSB unit, an NMOS of W=1 um and L=4 um on the gate line
@@ -334,6 +368,19 @@ at every corner (a run at ff was stopped unfinished), and `lock_time` at tt were
   35.9 ns over the enable instants. A follower of W=20 um leaves 3.6 mV, and `lock_time` at ss then
   gives 107.3 ns. With nine replica diodes as well it left 6.3 mV low at ss and 12.7 mV high after a
   long hold at tt, so the replica stays at eight.
+- **Boosted LSB bank while held.** A copy of the LSB bias at three times its current (36 vbn
+  feeders under an LVT cascode, a PMOS mirror and 159 LSB units as diodes) on vlsb through a
+  transmission gate, with its supply cut at release, was meant to settle vlsb at the bank's own
+  density before release. Cutting its supply pulled vbn down by 15 to 23 mV at release, and with its
+  gates isolated from vbn instead the phase after eight cycles only fell from -80 to -62 degrees at
+  tt and from -132 to -114 degrees at ff. At ss it rose from +208 to +306 degrees, because the extra
+  5.4 pF of diode gates slowed the slew and the boost mirror ran out of headroom. Dropped.
+- **Stronger precharge follower.** Doubling the replica chain and the follower at the same density
+  halved the drift at ss (+100 degrees after eight cycles, vlsb 23 mV low at release) but doubled it at
+  tt (-175 degrees, vlsb 25 mV high), because the follower's residual current lifts vlsb further
+  once it reaches the replica. Dropped. A replica follower cannot meet a few mV at every corner. A
+  release that waited for vlsb to come within 5 mV of final would come 17 to 27 ns later (vlsb in the
+  same decks), which leaves no room for the 100 ns aim, so the DAC line itself must settle faster.
 
 ## Bias and reference slicer
 
@@ -1026,9 +1073,12 @@ the spread over enable instants is back to 35 to 72 ns (13 refined instants at t
 longer unit the DAC line is still settling when the core is released (the trim DAC notes give
 vlsb against final), so the core starts at a tune current that drifts through the first 10 to 30 ns
 and the aligned start no longer lands at a fixed phase. Every corner still meets the specification's
-200 ns, but the 100 ns aim is missed at every corner. Not fixed. A bias-good that also waits for vlsb
-to settle, or a bank that pulls vlsb back within a few ns, should restore the figures of the earlier
-unit.
+200 ns, but the 100 ns aim is missed at every corner. The waveforms of this run show the release at
+the same reference phase to about 10 ps at every enable instant, and the first output edge a fixed
+5.1 ns (tt), 8.1 ns (ss) and 4.2 ns (ff) after it. Over the first 6 to 8 cycles the phase then moves
+by 100 to 200 LO degrees, slow at ss and fast at tt and ff, and at some enable instants this carries
+it near the unstable point of the injection, where it either falls back or slips a cycle. The drift
+is the vlsb error at release (see the frequency after release in the core notes). Not fixed.
 
 - **Fixed I/Q code left behind.** `iq_phase` runs every sample at one code, and the deck still named
   code 25 after the core moved. At 193 to 197 MHz there, 6 of the 30 samples of the CI run of
