@@ -374,7 +374,10 @@ at every corner (a run at ff was stopped unfinished), and `lock_time` at tt were
   density before release. Cutting its supply pulled vbn down by 15 to 23 mV at release, and with its
   gates isolated from vbn instead the phase after eight cycles only fell from -80 to -62 degrees at
   tt and from -132 to -114 degrees at ff. At ss it rose from +208 to +306 degrees, because the extra
-  5.4 pF of diode gates slowed the slew and the boost mirror ran out of headroom. Dropped.
+  5.4 pF of diode gates slowed the slew and the boost mirror ran out of headroom. With the boost
+  mirror at W=192 um, L=0.5 um its gates still sat at 0.44 V at ss, and the phase after eight cycles
+  was -91, +298 and -117 degrees at tt, ss and ff. At tt and ff the boost only makes vlsb follow
+  vbn, which is itself still 5 to 8 mV high at release. Dropped.
 - **Stronger precharge follower.** Doubling the replica chain and the follower at the same density
   halved the drift at ss (+100 degrees after eight cycles, vlsb 23 mV low at release) but doubled it at
   tt (-175 degrees, vlsb 25 mV high), because the follower's residual current lifts vlsb further
