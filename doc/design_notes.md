@@ -42,12 +42,13 @@ comes from the release cell.
 
 ### Frequency after release
 
-The core does not start at its settled frequency. We ran scratch decks of the whole macro built from
-the cells of the CI run of ae1a8a3 (`lock_time` folder, extracted core), at the code `lock_time` picks
-(29, 61 and 7), with TEST high so that the core runs free while REF still clocks the release
-flip-flops, EN at 5 ns, 250 ns long. Settled values are averages over the last 40 ns. The phase is
-the running sum of the period error in LO degrees, counted from the first IP-IN crossing after
-`run` rises.
+The core must start at its running frequency, or its phase walks away from the aligned start before
+the injection takes hold. Scratch decks of the whole macro show where it does not. They are built
+from the cells of the `lock_time` folder of the CI run of ae1a8a3 (extracted core) with gamil_trim
+replaced, run at the code `lock_time` picks (29, 61 and 7) with EN at 5 ns for 250 ns, and have TEST
+high, so the core runs free while REF still clocks the release flip-flops. Settled values are
+averages over the last 40 ns. The phase is the running sum of the period error in LO degrees from
+the first IP-IN crossing after `run` rises.
 
 | corner | vlsb at release | vbn at release | f, first cycle | f, fourth cycle | phase after 8 cycles |
 |---|---|---|---|---|---|
@@ -56,7 +57,7 @@ the running sum of the period error in LO degrees, counted from the first IP-IN 
 | ff_85C_1v98 | +34.2 mV | +7.9 mV | +13.1% | +4.4% | -132 degrees |
 
 The frequency error follows the error of vlsb cycle by cycle, at about 1.1% per mV at ss and 0.6 to
-0.9% per mV at tt, which is the LSB unit's gm/I acting on Itune. vlsb returns with the bank's time
+0.9% per mV at tt, which is the LSB unit's gm/I acting on Itune. The bank returns vlsb with a time
 constant of about 10 ns at ss and 12 ns at tt and ff, so the phase runs away for 6 to 8 cycles. The
 other candidates are small in the same runs:
 
@@ -67,12 +68,15 @@ other candidates are small in the same runs:
 - vinj is still 25 to 34 mV low at release at tt and ss and settles over about 50 ns, but at ss the
   frequency error is below 0.01% by the tenth cycle while vinj is still 18 mV low.
 
-vlsb misses for two reasons. At ss the precharge follower starts late (vlsb leaves ground about 6 ns
-after vbn is up) and slows down about 80 mV short, so vlsb is still 35 mV short at release. At tt
-and ff the follower leaves vlsb above the replica's value, and the DAC line has followed the
-overshoot of vbn during the bias start-up. Because the injection tail follows vbn at once and the DAC
-follows it only with the line's time constant, the 5 to 8 mV that vbn is still high at release
-also becomes an error of Itune over Ilevel. Not fixed (see the failures below).
+vlsb misses for two reasons. At ss the precharge starts late, because vbn itself is only up about
+25 ns after EN, and the follower slows down about 80 mV short, so vlsb is still 35 mV short at
+release. At tt and ff vlsb has followed the overshoot of vbn during the bias start-up, and vbn is
+still 5 to 8 mV high at release. The injection tail follows vbn at once, but the DAC follows it only
+with the line's time constant, so Itune over Ilevel is high until the line catches up.
+
+Not fixed. A boost that holds vlsb on the bank's own value while held and for a while after release
+cut the drift by half to two thirds but made `lock_time` worse at ff and slowed the bias start-up,
+so it was not kept (see the failures below and the lock notes).
 
 ### Trim DAC
 
@@ -368,22 +372,37 @@ at every corner (a run at ff was stopped unfinished), and `lock_time` at tt were
   35.9 ns over the enable instants. A follower of W=20 um leaves 3.6 mV, and `lock_time` at ss then
   gives 107.3 ns. With nine replica diodes as well it left 6.3 mV low at ss and 12.7 mV high after a
   long hold at tt, so the replica stays at eight.
-- **Boosted LSB bank while held.** A copy of the LSB bias at three times its current (36 vbn
-  feeders under an LVT cascode, a PMOS mirror and 159 LSB units as diodes) on vlsb through a
-  transmission gate, with its supply cut at release, was meant to settle vlsb at the bank's own
-  density before release. Cutting its supply pulled vbn down by 15 to 23 mV at release, and with its
-  gates isolated from vbn instead the phase after eight cycles only fell from -80 to -62 degrees at
-  tt and from -132 to -114 degrees at ff. At ss it rose from +208 to +306 degrees, because the extra
-  5.4 pF of diode gates slowed the slew and the boost mirror ran out of headroom. With the boost
-  mirror at W=192 um, L=0.5 um its gates still sat at 0.44 V at ss, and the phase after eight cycles
-  was -91, +298 and -117 degrees at tt, ss and ff. At tt and ff the boost only makes vlsb follow
-  vbn, which is itself still 5 to 8 mV high at release. Dropped.
+- **LSB boost.** A copy of the LSB bias at three times its current (36 vbn units under an LVT
+  cascode, a PMOS mirror of W=384 um, L=1 um, and 159 LSB units as diodes) hung on vlsb through an
+  LVT switch while held and until a 100 kOhm, 0.45 pF timer on `go` ran out, 38 ns (ss), 27 ns (tt)
+  and 21 ns (ff) after release. Its gates were cut from vbn before being grounded, and a half-size
+  dummy switch took back the series switch's channel charge (a 3 mV dip in vlsb without it). In the
+  scratch decks above it took the phase after eight cycles from -80, +208 and -132 degrees to -44,
+  +106 and -42 degrees at tt, ss and ff, with the first-cycle error still +3.7%, -15.6% and +5.5%,
+  because vlsb at release barely moved (+10.0, -50.4 and +28.7 mV). A mirror of L=0.5 um had left
+  vlsb 1.6 mV low at ss while the boost was on, because its output ran at another drain voltage than
+  its diode. `lock_time` improved at tt and ss but gave a narrow peak of 150.7 ns at ff (lock notes).
+  Its gates on vbn (about 1.4 pF) while held slowed the bias start-up at ss, `startup` going from 42.4 to 43.0 ns, with the EN pulse case from 30.5 to
+  43.0 ns and the supply ramp case from 16.5 to 32.1 ns (`signoff sim signoff/gamil.toml startup
+  --corner ss_n40C_1v62 -j 1`, against the CI run). `supply` at tt was unchanged at 2.911 mA. Not
+  kept. With the drift this small, the start phase rather than the drift decided which enable
+  instants slip, so a boost wants the release edge chosen again at every corner, and a lighter load
+  on vbn.
+- **Boost cut at release.** The first boost was switched off at release. With its supply cut by
+  a PMOS switch, the gate charge of its feeders and cascode pulled vbn down by 15 to 23 mV at
+  release. With its gates cut from vbn instead, the phase after eight cycles only fell from -80 to
+  -62 degrees at tt and from -132 to -114 degrees at ff, and rose to +306 degrees at ss, where the
+  extra 5.4 pF of diode gates slowed the slew and a W=96 um, L=1 um mirror ran out of headroom. The
+  LSB boost above then stayed on for 20 to 40 ns after release.
+- **Stronger follower with the boost.** A follower as wide as XRL (W=40 um) took the phase after
+  eight cycles at ss from +118 to +104 degrees but worsened tt from -32 to -44 degrees and ff from
+  -48 to -59 degrees (boost mirror at L=0.5 um), because it leaves vlsb higher at release there.
 - **Stronger precharge follower.** Doubling the replica chain and the follower at the same density
   halved the drift at ss (+100 degrees after eight cycles, vlsb 23 mV low at release) but doubled it at
   tt (-175 degrees, vlsb 25 mV high), because the follower's residual current lifts vlsb further
   once it reaches the replica. Dropped. A replica follower cannot meet a few mV at every corner. A
   release that waited for vlsb to come within 5 mV of final would come 17 to 27 ns later (vlsb in the
-  same decks), which leaves no room for the 100 ns aim, so the DAC line itself must settle faster.
+  same decks), which leaves no room for the 100 ns aim.
 
 ## Bias and reference slicer
 
@@ -1081,7 +1100,7 @@ the same reference phase to about 10 ps at every enable instant, and the first o
 5.1 ns (tt), 8.1 ns (ss) and 4.2 ns (ff) after it. Over the first 6 to 8 cycles the phase then moves
 by 100 to 200 LO degrees, slow at ss and fast at tt and ff, and at some enable instants this carries
 it near the unstable point of the injection, where it either falls back or slips a cycle. The drift
-is the vlsb error at release (see the frequency after release in the core notes). Not fixed.
+is the vlsb error at release (see the frequency after release in the core notes).
 
 - **Fixed I/Q code left behind.** `iq_phase` runs every sample at one code, and the deck still named
   code 25 after the core moved. At 193 to 197 MHz there, 6 of the 30 samples of the CI run of
@@ -1091,6 +1110,24 @@ is the vlsb error at release (see the frequency after release in the core notes)
   at typical, 0.819% at ss) and 2 of 30 `trim_major` samples above 1% (worst 1.011%), against
   0.993% and 0.9928% with the earlier buffer. The heavier core load steepened f against the tune
   current. Both rows stand in the pending list, with the range trade-off of the trim DAC.
+
+### Trial with an LSB boost
+
+`signoff sim signoff/gamil.toml lock_time --corner CORNER -j 2` on a tree with the LSB boost of the
+core failures (extracted core, not kept) gave, against the CI run of ae1a8a3:
+
+| corner | code | EN to release | release to first output crossing | worst lock time, reference above and below | spread over the sweep | worst before, above and below |
+|---|---|---|---|---|---|---|
+| tt_25C_1v80 | 29 | 34.4 ns | 5.13 ns | 79.6 ns, 101.6 ns | 24.3 ns | 94.3 ns, 107.0 ns |
+| ss_n40C_1v62 | 61 | 47.7 ns | 7.81 ns | 121.8 ns, 95.0 ns | 40.4 ns | 111.2 ns, 159.5 ns |
+| ff_85C_1v98 | 7 | 29.0 ns | 4.43 ns | 150.7 ns, 53.0 ns | 100.2 ns | 86.6 ns, 119.4 ns |
+
+Most enable instants lock sooner (at ff 101 of the 106 instants with the reference above lock
+within 100 ns, and the slowest below takes 53.0 ns), but a few narrow peaks remain where the start
+lies near the unstable point. At ss with the reference above, the phase still moves by about 50 LO
+degrees in the first cycle after release, and the instants at the boundary between the two stable
+points (ref_phase 39 to 51 degrees) are the slowest. At ff two isolated instants (ref_phase 275.6
+and 315.0 degrees) take 150.7 and 116.2 ns. The release edge was not revisited with the boost.
 
 ## Crossings
 
