@@ -248,8 +248,11 @@ still fails, the last column says so, and the row stands in the pending list of 
        120.1 ns, and the spread over enable instants from 7.8 ns to 32.9 ns. The CI run of ae1a8a3
        gives 107.0, 159.5 and 119.4 ns at tt, ss and ff.
      - Moderate
-     - Not fixed. A follower that fades out lower at ff, or a faster bank.
-     - ``lock_time`` at ff_85C_1v98 (limit 200 ns, met). The 100 ns aim stands in the pending list.
+     - Not fixed. The frequency error after release follows the vlsb error cycle by cycle (+13.1%
+       in the first cycle at ff, -19.0% at ss), and the phase drifts by 80 to 210 LO degrees over
+       eight cycles. A stronger follower, a boost of the LSB bank and a release that waits for vlsb
+       were tried (design notes). The boost helped at tt and ss but left a 150.7 ns peak at ff.
+     - ``lock_time`` at every corner (limit 200 ns, met). The 100 ns aim stands in the pending list.
    * - 33
      - ``iq_phase`` named code 25 after the DAC and buffer changes moved the code nearest 200 MHz at
        typical to 29, and 6 of 30 samples did not lock.

@@ -1142,7 +1142,9 @@ is the vlsb error at release (see the frequency after release in the core notes)
 - **Trim step at ff over 1%.** The same CI run gives a largest step of 1.018% at ff_85C_1v98 (0.914%
   at typical, 0.819% at ss) and 2 of 30 `trim_major` samples above 1% (worst 1.011%), against
   0.993% and 0.9928% with the earlier buffer. The heavier core load steepened f against the tune
-  current. Both rows stand in the pending list, with the range trade-off of the trim DAC.
+  current. A copy of that run's ff deck with a largest time step of 25 ps instead of 50 ps gives
+  1.0159%, so the miss is not a solver effect. Both rows stand in the pending list, with the range
+  trade-off of the trim DAC.
 
 ### Trial with an LSB boost
 
