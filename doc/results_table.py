@@ -1,5 +1,6 @@
 import json
 import os
+import statistics
 import sys
 import tomllib
 
@@ -75,6 +76,10 @@ def cell(run, row, corner):
         return "not run"
     if not numbers:
         return "no value"
+    if row.get("statistic") == "sigma":
+        if len(numbers) < 2:
+            return "no value"
+        return f"{statistics.stdev(numbers):.4g} sigma ({len(numbers)} of {len(found)} samples)"
     text = f"{measure.worst(numbers, 'max' if 'max' in row else 'min'):.4g}"
     if len(found) > 1:
         text += f" (worst of {len(numbers)} of {len(found)} samples)"

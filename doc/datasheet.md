@@ -47,11 +47,10 @@ ff_85C_1v98 with R and C low).
 
 ## Performance
 
-Figures from the CI run of commit ae1a8a3 on 2026-12-25 (`.ci/run` on a clean clone), with the core
+Figures from the CI run of commit c12ecd6 on 2026-12-25 (`.ci/run` on a clean clone), with the core
 simulated from its extracted layout and the other blocks from their schematics, both buffers loaded
-by 50 fF on each output and the reference at -30 dBm behind 50 ohm. The I/Q row comes from a
-`signoff sim` of `iq_phase` after that run, because the CI run still named a stale code (see the
-design notes). Rows marked open stand in the pending list of the sign-off configuration.
+by 50 fF on each output and the reference at -30 dBm behind 50 ohm. Rows marked open stand in the
+pending list of the sign-off configuration.
 
 | parameter | limit | tt_25C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | bench |
 |---|---|---|---|---|---|
@@ -78,6 +77,9 @@ step at ff_85C_1v98 (1.018%) and the trim ranges at ss_n40C_1v62 (24.72% and 24.
 in the design notes.
 
 ## Curves
+
+The first three plots are drawn by `doc/plots.py` from the run folders of the same CI run (extracted
+core), and the layout plot by `layout/render.py` from the drawn core.
 
 ![Free-running frequency against TRIM code at the three corners](plots/trim.png)
 

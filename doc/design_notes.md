@@ -1222,8 +1222,8 @@ because `lock_time` starts four sessions at each corner.
 
 Scratch runs on a quiet machine (the `system` deck of that run at tt_25C_1v80, cut to 1.5 us, and the
 `trim` deck at ff_85C_1v98) give about 3 CPU minutes a simulated microsecond with the logic and 1.7
-without it. The whole specification then costs about 450 CPU minutes, so 8 cores need at least 56
-minutes. Three ways to cut it were tried:
+without it. The whole specification then costs roughly 400 to 450 CPU minutes, so 8 cores need
+about 50 minutes at best. Three ways to cut it were tried:
 
 - **KLU solver.** Adopted. The same edges to within 1 ps, in about two thirds of the time.
 - **Larger time step.** A largest step of 100 ps instead of 50 ps cuts a lock run by 26% and a
@@ -1237,7 +1237,9 @@ minutes. Three ways to cut it were tried:
 
 In that run `signoff` started the benches in the order of their rows, and `system_noref`, whose row
 came last, ran its three 5.9 us corners alone for the last 20 minutes on three of the eight cores.
-Its row now comes first among the project's own rows, so the short mismatch runs fill the end.
+Its row now comes first among the project's own rows, so the short mismatch runs fill the end. The
+CI run of commit c12ecd6, the first with that order and the same circuits, took 65 minutes, of which
+54 minutes for the `spec` check of the macro.
 
 The row stays open. Reaching 30 minutes means fewer or shorter runs than the specification's rows
 call for (64 enable instants for each offset sign at three corners, one 5.9 us co-simulation for each
