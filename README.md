@@ -70,9 +70,6 @@ logic is SystemVerilog.
 Figures from the CI run of commit c12ecd6 on 2026-12-25 (.ci/run on a clean clone, SIGNOFF OPEN: every failing row is in the pending list), with the core simulated from its extracted layout and the other blocks from their schematics. 'n/a' marks a corner that the row does not specify, 'no value' a run that printed no figure, and a dash a row whose bench is not built yet.
 <!-- end of results -->
 
-A `signoff sim` of `iq_phase` at code 29, the code nearest 200 MHz at typical, run after that CI
-run on the same tree, gives a signed sigma of 0.393 degree with all 30 samples locked.
-
 The datasheet, `doc/datasheet.md`, covers operation, use and the main curves. The design notes,
 `doc/design_notes.md`, keep each design failure met with its cause and fix, and `doc/design_review.rst`
 keeps the review of the plan.
