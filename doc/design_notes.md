@@ -382,8 +382,9 @@ at every corner (a run at ff was stopped unfinished), and `lock_time` at tt were
   because vlsb at release barely moved (+10.0, -50.4 and +28.7 mV). A mirror of L=0.5 um had left
   vlsb 1.6 mV low at ss while the boost was on, because its output ran at another drain voltage than
   its diode. `lock_time` improved at tt and ss but gave a narrow peak of 150.7 ns at ff (lock notes).
-  Its gates on vbn (about 1.4 pF) while held slowed the bias start-up at ss, `startup` going from 42.4 to 43.0 ns, with the EN pulse case from 30.5 to
-  43.0 ns and the supply ramp case from 16.5 to 32.1 ns (`signoff sim signoff/gamil.toml startup
+  Its gates on vbn (about 1.4 pF) while held slowed the bias start-up at ss, `startup` going from
+  42.4 to 43.0 ns, with the EN pulse case from 30.5 to 43.0 ns and the supply ramp case from 16.5
+  to 32.1 ns (`signoff sim signoff/gamil.toml startup
   --corner ss_n40C_1v62 -j 1`, against the CI run). `supply` at tt was unchanged at 2.911 mA. Not
   kept. With the drift this small, the start phase rather than the drift decided which enable
   instants slip, so a boost wants the release edge chosen again at every corner, and a lighter load
