@@ -21,7 +21,7 @@ def locks(code, free, offset_pct, amplitude_mv, tag):
     return result
 
 
-def edge(code, free, sign, amplitude_mv):
+def edge(code, free, sign, amplitude_mv, bisections=BISECTIONS):
     """Largest offset on one side that locks, bracketed in steps and then bisected a fixed number of times."""
     side = "up" if sign > 0 else "down"
     offset = FIRST_TRY
@@ -46,7 +46,7 @@ def edge(code, free, sign, amplitude_mv):
                 break
             free_at = offset
 
-    for step in range(BISECTIONS):
+    for step in range(bisections):
         middle = (locked_at + free_at) / 2.0
         if locks(code, free, sign * middle, amplitude_mv, f"{side}_bisect_{step}"):
             locked_at = middle

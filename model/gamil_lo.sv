@@ -27,16 +27,27 @@ module gamil_lo #(
   real f_free[64];          // Hz, free-running frequency for each trim code
   real lock_up;             // highest reference offset that locks, fraction of 2 f_free
   real lock_down;           // lowest, as a positive fraction
-  real lock_phase;          // cycles of 2f, stable point at zero offset
+  real lock_phase;          // cycles of 2f, where the injection term crosses zero upwards
+  real lock_harmonic;       // second harmonic of the injection characteristic, against the first
   real bias_delay;          // ns, EN to bias-good
   real sync_latency;        // ns, bias-good to the first reference crossing that can release
   real release_delay;       // ns, that crossing to release
   real timer_delay;         // ns, bias-good to release with no reference
   real start_phase;         // cycles at release
   real start_phase_slope;   // cycles per ns of bias age at release
-  real start_error;         // frequency error at release, fraction of f_free
-  real start_error_slope;   // per ns of bias age at release
-  real start_settle;        // ns, decay of that error
+  real fast_error;          // fast part of the frequency error at release, fraction of f_free
+  real fast_error_slope;    // per ns of bias age at release
+  real fast_settle;         // ns, its decay
+  real slow_error;          // slow part, fraction of f_free
+  real slow_error_slope;    // per ns of bias age at release
+  real slow_settle;         // ns, its decay
+
+  real characteristic_peak;
+
+  // Injection characteristic against the 2f phase error in cycles, before scaling to its peak
+  function automatic real characteristic(real cycles);
+    return $sin(TWO_PI * cycles) + lock_harmonic * $sin(2.0 * TWO_PI * cycles);
+  endfunction
 
   task automatic load_parameters();
     int file, code, found, seen;
@@ -64,21 +75,28 @@ module gamil_lo #(
       if (name == "lock_up") lock_up = value;
       else if (name == "lock_down") lock_down = value;
       else if (name == "lock_phase") lock_phase = value;
+      else if (name == "lock_harmonic") lock_harmonic = value;
       else if (name == "bias_delay") bias_delay = value;
       else if (name == "sync_latency") sync_latency = value;
       else if (name == "release_delay") release_delay = value;
       else if (name == "timer_delay") timer_delay = value;
       else if (name == "start_phase") start_phase = value;
       else if (name == "start_phase_slope") start_phase_slope = value;
-      else if (name == "start_error") start_error = value;
-      else if (name == "start_error_slope") start_error_slope = value;
-      else if (name == "start_settle") start_settle = value;
+      else if (name == "fast_error") fast_error = value;
+      else if (name == "fast_error_slope") fast_error_slope = value;
+      else if (name == "fast_settle") fast_settle = value;
+      else if (name == "slow_error") slow_error = value;
+      else if (name == "slow_error_slope") slow_error_slope = value;
+      else if (name == "slow_settle") slow_settle = value;
       else $fatal(1, "gamil_lo: unknown parameter %s in %s", name, PARAMETERS);
     end
     $fclose(file);
-    if (seen != 12) $fatal(1, "gamil_lo: %0d of 12 parameters in %s", seen, PARAMETERS);
+    if (seen != 16) $fatal(1, "gamil_lo: %0d of 16 parameters in %s", seen, PARAMETERS);
     for (int index = 0; index < 64; index++)
       if (f_free[index] <= 0.0) $fatal(1, "gamil_lo: no f_free for code %0d in %s", index, PARAMETERS);
+    characteristic_peak = 0.0;
+    for (int index = 0; index < 1000; index++)
+      if (characteristic(index / 1000.0) > characteristic_peak) characteristic_peak = characteristic(index / 1000.0);
   endtask
 
   initial load_parameters();
@@ -151,12 +169,16 @@ module gamil_lo #(
   // OSCILLATOR
   // phase is in cycles of the I output. Its rate is Adler's equation for the 2f phase error
   // psi = reference phase - 2 phase:
-  //   d phase/dt = f (1 + error(t) + centre a) + f range a sin(2 pi (psi - lock_phase))
-  // with range = (lock_up + lock_down) / 2 and centre = (lock_up - lock_down) / 2, so the reference
-  // locks between 2 f (1 - a lock_down) and 2 f (1 + a lock_up), a being the amplitude against the
-  // 20 mV of the measurement. error(t) is the start transient, which decays from its value at release.
+  //   d phase/dt = f (1 + error(t) + centre a) + f range a g(psi - lock_phase)
+  // with range = (lock_up + lock_down) / 2 and centre = (lock_up - lock_down) / 2. g is the injection
+  // characteristic, sin(2 pi x) + h sin(4 pi x) scaled to a peak of 1, so the reference locks between
+  // 2 f (1 - a lock_down) and 2 f (1 + a lock_up) whatever h is. The small second harmonic h gives the
+  // stable phase its measured swing with offset, which plain Adler underestimates. a is the amplitude against the
+  // 20 mV of the measurement. error(t) is the start transient, a fast and a slow exponential decay from
+  // release, whose sizes grow with the time the bias has had to settle before release.
   real phase = 0.0;
-  real error_at_release = 0.0;
+  real fast_at_release = 0.0;
+  real slow_at_release = 0.0;
   real injection;
 
   function automatic logic high_at(real cycles);
@@ -168,10 +190,12 @@ module gamil_lo #(
     frequency = f_free[trim];
     range = (lock_up + lock_down) / 2.0;
     centre = (lock_up - lock_down) / 2.0;
-    error = error_at_release * $exp(-(moment - run_time) / start_settle);
+    error = fast_at_release * $exp(-(moment - run_time) / fast_settle) +
+        slow_at_release * $exp(-(moment - run_time) / slow_settle);
     if (injection == 0.0) return frequency * (1.0 + error);
     psi = reference_phase(moment) - 2.0 * cycles;
-    return frequency * (1.0 + error + centre * injection + range * injection * $sin(TWO_PI * (psi - lock_phase)));
+    return frequency * (1.0 + error + centre * injection +
+                        range * injection * characteristic(psi - lock_phase) / characteristic_peak);
   endfunction
 
   // Each output toggles within the step, where the phase crosses its half cycle.
@@ -206,7 +230,8 @@ module gamil_lo #(
           if (bias_good === 1'b1) begin
             run = 1'b1;
             phase = start_phase + start_phase_slope * (run_time - bias_good_time);
-            error_at_release = start_error + start_error_slope * (run_time - bias_good_time);
+            fast_at_release = fast_error + fast_error_slope * (run_time - bias_good_time);
+            slow_at_release = slow_error + slow_error_slope * (run_time - bias_good_time);
             {ip, in, qp, qn} = {high_at(phase), !high_at(phase), high_at(phase - 0.25), !high_at(phase - 0.25)};
           end
         end
