@@ -6,7 +6,9 @@ CROSSINGS := ff_85C_1v62 ff_85C_1v80_rchigh ss_n40C_1v80_rclow ss_n40C_1v62_rcty
 CROSSING_BENCHES := startup buffer trim system
 JOBS ?= 4
 
-.PHONY: all build check lock signoff plots layout crossings mismatch100 $(BENCHES) clean
+FLOW_OUT ?= /tmp/gamil_flow
+
+.PHONY: all build check lock signoff plots layout crossings mismatch100 flow $(BENCHES) clean
 
 all: build
 
@@ -28,6 +30,10 @@ build/layout/gamil_core.gds: layout/gamil_core.tcl circuits/gamil_core.spice
 	test -s $@
 
 layout: build/layout/gamil_core.gds
+
+# Stock OpenROAD flow for the self-test logic, run outside the tree
+flow:
+	flow/run.sh $(FLOW_OUT)
 
 check:
 	$(PYTHON) -m pytest -q tests

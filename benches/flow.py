@@ -86,6 +86,19 @@ def antenna_violations(log):
     return int(nets[0])
 
 
+def figures(corners, drc, antennas):
+    """The bench's figures from each corner's (setup, hold, derate) and the violation counts."""
+    if not corners:
+        raise MeasureError("no corner timed")
+    return {
+        "setup_slack_ns": measure.worst([corner[0] for corner in corners], "min"),
+        "hold_slack_ns": measure.worst([corner[1] for corner in corners], "min"),
+        "corners": len(corners),
+        "derate_pct": measure.worst([corner[2] for corner in corners], "min"),
+        "violations": drc + antennas,
+    }
+
+
 # TOOLS
 
 def run(command, log_path, seconds, env=None, cwd=None):
@@ -134,18 +147,15 @@ def main():
     flow_minutes = (time.monotonic() - start) / 60.0
     results = os.path.join(out, RESULTS)
 
-    setups, holds, derates = [], [], []
+    corners = []
     for corner, library in corner_libraries(out).items():
         env = dict(os.environ, TIMING_LIB=library, TIMING_RESULTS=results, TIMING_SDC=SDC,
                    TIMING_DERATE_PCT=str(DERATE_PCT))
         text = run(["openroad", "-no_init", "-exit", os.path.join(FLOW, "timing.tcl")],
                    os.path.join(out, f"timing_{corner}.log"), TIMING_SECONDS, env=env)
-        setup, hold, derate = corner_timing(text)
-        print(f"{corner}: setup {setup:.4f} ns, hold {hold:.4f} ns ({os.path.basename(library)})",
-              file=sys.stderr)
-        setups.append(setup)
-        holds.append(hold)
-        derates.append(derate)
+        corners.append(corner_timing(text))
+        print(f"{corner}: setup {corners[-1][0]:.4f} ns, hold {corners[-1][1]:.4f} ns "
+              f"({os.path.basename(library)})", file=sys.stderr)
 
     env = dict(os.environ, TIMING_RESULTS=results,
                ANTENNA_REPORT=os.path.join(out, "antennas.rpt"))
@@ -154,11 +164,8 @@ def main():
     drc = route_violations(read_text(os.path.join(out, REPORTS, "5_route_drc.rpt")),
                            read_text(os.path.join(out, LOGS, "5_2_route.log")))
 
-    measure.emit("setup_slack_ns", measure.worst(setups, "min"))
-    measure.emit("hold_slack_ns", measure.worst(holds, "min"))
-    measure.emit("corners", len(setups))
-    measure.emit("derate_pct", measure.worst(derates, "min"))
-    measure.emit("violations", drc + antennas)
+    for name, value in figures(corners, drc, antennas).items():
+        measure.emit(name, value)
     print(f"flow: {flow_minutes:.1f} minutes, {drc} routing DRC and {antennas} antenna violations",
           file=sys.stderr)
 
