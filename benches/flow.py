@@ -14,7 +14,7 @@ CONFIG = os.path.join(FLOW, "config.mk")
 SDC = os.path.join(FLOW, "gamil_selftest.sdc")
 
 DERATE_PCT = 5
-FLOW_SECONDS = 40 * 60
+FLOW_SECONDS = 25 * 60
 TIMING_SECONDS = 5 * 60
 RESULTS = os.path.join("results", "sky130hd", "gamil_selftest", "base")
 REPORTS = os.path.join("reports", "sky130hd", "gamil_selftest", "base")

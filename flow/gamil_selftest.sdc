@@ -33,8 +33,9 @@ if { [llength [get_cells -quiet ref_div_buffer]] && [llength [get_cells -quiet o
 
 # RESET SYNCHRONISERS
 # The divided domains' reset synchronisers are cleared by the reset of the undivided domain and
-# release it again on their own clock, so their recovery and removal checks are not timed. Every
-# other register's reset comes from a synchroniser of its own clock and is timed.
+# release it again on their own clock, so their recovery and removal checks are not timed. The
+# other registers past the port synchronisers are reset from their own clock's synchroniser, and
+# those resets are timed.
 set_false_path -to [get_pins {ref_reset_div_sync*/RESET_B osc_reset_div_sync*/RESET_B}]
 
 # INPUTS
@@ -45,8 +46,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_false_path -from [get_ports {rst_n en test}]
 
 # OUTPUTS
-# count, done and lock leave the block from ref_div registers and are read well after they settle,
-# so a fifth of the divided period is kept for the outside.
+# count, done and lock are read from outside well after they settle. They are timed against ref_div
+# with a fifth of its period kept for the outside. The watchdog term of lock comes from the
+# oscillator side and falls under the clock groups.
 set_load 0.02 [all_outputs]
 if { [llength [get_clocks -quiet ref_div]] } {
   set_output_delay 2.0 -clock ref_div [all_outputs]

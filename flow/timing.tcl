@@ -15,6 +15,7 @@ puts "derate_pct $::env(TIMING_DERATE_PCT)"
 # CHECKS
 report_parasitic_annotation -report_unannotated
 check_setup -verbose
+report_check_types -max_slew -max_capacitance -max_fanout -violators
 report_checks -path_delay max -group_path_count 2 -format full_clock_expanded -digits 3
 report_checks -path_delay min -group_path_count 2 -format full_clock_expanded -digits 3
 report_worst_slack -max -digits 4
