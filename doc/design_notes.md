@@ -1259,3 +1259,72 @@ corner and case, 30 samples for three rows).
   the settling figures first and leaves out only the release figures it cannot time. A
   `signoff run signoff/gamil.toml --only faults` with the patch applied gives `startup` at 400 ns
   (the whole ramp run) at all three corners, against 50 ns.
+
+## Logic flow
+
+The self-test logic is taken from RTL to a routed block by the stock OpenROAD flow on sky130hd.
+`flow/run.sh OUT` runs it in a folder outside the tree (`make flow` uses /tmp/gamil_flow), with the
+configuration, the SDC and one floorplan hook in `flow/`. The `flow` bench runs the script in its own
+run folder, then times the routed `6_final.odb` with the flow's extracted SPEF in one openroad session
+for each corner, with a 5% derate early and late. It adds the detailed router's DRC count, checked
+against the route log, to the nets that a fresh `check_antennas` on the routed block finds.
+
+The flow repairs at two corners at once (CORNERS = slow fast). The kit has no cell views at the
+specification's 1.62 V and 1.98 V, so the slow corner is ss_n40C_1v60 and the fast one ff_n40C_1v95,
+which left 18 ps less hold slack than ff_100C_1v95 on the same layout. The flow's extraction uses the
+platform's single nominal rule set, so both corners are timed with the same parasitics. The seed is
+fixed (OR_SEED = 7), and three runs of the same configuration gave the same slacks to the 0.1 ps
+printed.
+
+Results of `signoff sim signoff/gamil.toml flow --corner tt_25C_1v80` on commit db65d00 (run
+folder sim2, routed layout, two cores):
+
+| Figure | Value |
+|---|---|
+| Cells, without fill and taps | 330, of which 74 registers |
+| Design area | 3900 um2 on a 103.8 um square die |
+| Setup slack, slow / fast | 0.107 ns / 1.736 ns |
+| Hold slack, slow / fast | 0.210 ns / 0.109 ns |
+| Routing DRC and antenna violations | 0 and 0 |
+| Run time | 1.8 minutes for the flow, 112 s for the whole `signoff sim` |
+
+The clocks are ref_clk at 2.5 ns (400 MHz) and osc_clk at 2.78 ns (360 MHz). The
+divided clocks (ref_div, osc_div) are generated clocks, and osc_div times both of its edges. The two
+sides form asynchronous clock groups, because they cross only through synchronisers and through
+osc_count, which is read while it is static. The inputs en, test and rst_n are false paths, since
+each passes through a synchroniser first. The outputs are timed against ref_div with 2 ns kept for
+the outside. Clock uncertainty is 0.1 ns for setup and 0.05 ns for hold. The SDC carries the 5%
+derate too, so the flow repairs against the figure that the bench reports.
+
+We did not run KLayout's DRC or an LVS of the flow's GDS, nor a gate-level simulation of the routed
+netlist, and the block is not yet placed in the macro.
+
+### Failures
+
+- **Divided clocks got no tree.** A generated clock on a divider's own output stops the tree builder
+  (signoff's help page "closing", section "Every kit"). The hook `flow/divided_clocks.tcl` therefore
+  puts a buffer between each divider and its registers' clock pins after floorplanning, and the SDC
+  creates the generated clock on the buffer's output. With a clkbuf_2 there, the tree builder
+  skipped both nets (CTS-0105, a net already driven by a clock buffer), and insert_buffer had added
+  a suffix to the name, so the SDC found no buffer and the flow's buffer removal later deleted it.
+  The buffer is now a buf_4, renamed and marked don't-touch. Both divided clocks get a tree (36 and
+  28 sinks).
+- **Removal misses at the divided reset synchronisers.** ref_reset_div_sync and osc_reset_div_sync
+  are cleared from the undivided domain's reset and release it on the divided clock, whose latency
+  runs through the divider. The slow corner showed -0.73 ns of removal slack there. These flip-flops
+  are the synchronisers themselves. A late release can leave the first stage metastable, while the
+  second still sees the reset value at its input, so their reset pins are false paths.
+- **Hold miss from osc_after_gate to sample_on_fall.** The routed timing gave -0.66 ns at the slow
+  corner and -0.27 ns at the fast one. The flow saw -1.42 ns and could not repair it. That is near
+  what fast data (0.47 ns) against the slow corner's ref_div latency (2.2 ns) would give, so we take
+  it to be the mixing of corners in one session that the same help page describes. The RTL loads
+  osc_after_gate one ref_clk cycle before ref_div rises and changes it three cycles after that rise,
+  so the SDC takes its hold check three ref_clk cycles later (set_multicycle_path -hold -start).
+  Hold then reads 0.109 ns at the fast corner.
+- **Setup miss at the prescaler's zero decode.** osc_after_gate's enable decodes ref_prescale == 0
+  within one 2.5 ns ref_clk cycle. With the platform's adder map the decode shared the increment's
+  half adder. With SYNTH_ARGS = -noabc it missed by 31 ps at the slow corner, and still by 6 ps once
+  the SDC carried the derate. ABC with the adder map left 1 ps. Without the adder map ABC maps the
+  decode as plain gates, and setup reads 0.107 ns. The counters run on the divided clocks, whose
+  paths keep at least 0.73 ns of setup slack at the slow corner, so the advice of -noabc in the Tool
+  notes (section "Layout and flow") is not followed here.
