@@ -57,8 +57,15 @@ mismatch100: build
 clean:
 	rm -rf build
 
-# Datasheet plots from a signoff run folder: make plots RUN=work/full. The PNG files are committed beside their generator.
+# Datasheet plots from a signoff run folder and a model parameter file, each named as the plots name it:
+#   make plots RUN=work/full SOURCE="CI run of 1698028, extracted core" \
+#     MODEL_PARAMETERS=work/gamil_lo.params MODEL_SOURCE="model, parameters from ..."
+# The PNG files are committed beside their generator.
 plots:
-	$(PYTHON) doc/plots.py $(RUN)
+	@test -n "$(RUN)" -a -n "$(SOURCE)" -a -n "$(MODEL_PARAMETERS)" -a -n "$(MODEL_SOURCE)" || \
+		{ echo "plots needs RUN, SOURCE, MODEL_PARAMETERS and MODEL_SOURCE"; exit 1; }
+	mkdir -p build/model
+	$(PYTHON) model/lock_range.py $(MODEL_PARAMETERS) --out build/model/lock_range.csv
+	$(PYTHON) doc/plots.py $(RUN) build/model/lock_range.csv --source "$(SOURCE)" --model-source "$(MODEL_SOURCE)"
 	$(PYTHON_EXE) layout/render.py build/layout/gamil_core.gds doc/plots/layout.png \
 		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
