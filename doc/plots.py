@@ -170,7 +170,8 @@ def lock_transient(run, source):
     enable = deck_parameter(deck, "t_en")
 
     table = measure.read_table(os.path.join(folder, name), ["time", "v(ip)", "v(in)", "v(xlo.run)"])
-    releases = measure.crossings(table["time"], table["v(xlo.run)"], max(table["v(xlo.run)"]) / 2.0, "rise", enable)
+    run_level = max(table["v(xlo.run)"]) / 2.0
+    releases = measure.crossings(table["time"], table["v(xlo.run)"], run_level, "rise", enable)
     if not releases:
         fail(f"{name}: the core is never released")
     release = (releases[0] - enable) * 1e9
@@ -265,7 +266,7 @@ def lock_range_amplitude(run, source, rows, model_source):
     axes.set_xlim(0, max(amplitudes) * 1.02)
     axes.legend(fontsize=7, loc="upper left")
     finish(figure, axes, ("REF amplitude (mV peak EMF, 20 mV is -30 dBm)", "reference offset from 2 f_free (%)"),
-           f"Lock range, {model_source} (lines),\n{source} (circles)", "lock_range_amplitude.png",
+           f"Lock edges, {model_source} (lines),\n{source} (circles)", "lock_range_amplitude.png",
            legend=False)
 
 

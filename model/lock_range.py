@@ -17,19 +17,19 @@ TARGET = 200e6
 FULL_SCALE_MV = 20.0
 ENABLE_NS = 5.0
 
-# A run is judged on its edges from SETTLE_NS to STOP_NS. Adler's time constant grows as the
-# amplitude falls, so below 20 mV both instants stretch by 20 mV over the amplitude, or a slow but
-# locked run near the edge would count as unlocked, and the edges would not scale with amplitude.
-SETTLE_NS = 200.0
-STOP_NS = 300.0
+# A run is judged on its edges from SETTLE_NS to STOP_NS, as in the lock_range bench. Adler's time
+# constant grows as the amplitude falls, so below 20 mV both instants stretch by 20 mV over the
+# amplitude, or a slow but locked run near the edge would count as unlocked and a slow slip as locked.
+SETTLE_NS = 300.0
+STOP_NS = 500.0
 
 # Each edge is bracketed around the model's own Adler edge and bisected.
-BRACKET = (0.8, 1.2)
+BRACKET = (0.9, 1.1)
 WIDENINGS = 4
-BISECTIONS = 5
+BISECTIONS = 4
 WORKERS = 2
 
-AMPLITUDES_MV = [2.0, 4.0, 6.325, 10.0, 14.0, 20.0, 28.0, 40.0]
+AMPLITUDES_MV = [2.5, 4.0, 6.325, 10.0, 20.0, 30.0, 40.0]
 
 
 # PARAMETERS

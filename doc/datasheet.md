@@ -78,18 +78,55 @@ in the design notes.
 
 ## Curves
 
-The first three plots are drawn by `doc/plots.py` from the run folders of the same CI run (extracted
-core), and the layout plot by `layout/render.py` from the drawn core.
+Every plot but the last is drawn by `doc/plots.py` (`make plots`) from the run folders of the CI run
+of commit 1698028, with the core simulated from its extracted layout and the other blocks from their
+schematics. The lock-range plot adds a sweep of the real-number model by `model/lock_range.py`, and the
+layout plot is drawn by `layout/render.py` from the drawn core.
 
 ![Free-running frequency against TRIM code at the three corners](plots/trim.png)
 
+The free-running frequency from the `trim` bench is linear in the code at every corner. 200 MHz lies
+nearest code 29 at typical, code 61 at ss_n40C_1v62 and code 7 at ff_85C_1v98.
+
 ![Unit bias current and core output after EN, typical](plots/startup.png)
 
-![Lock time against the reference phase at EN, 2% above and below, typical](plots/lock_time.png)
+The `startup` bench at tt_25C_1v80 raises EN at 20 ns. The unit bias current overshoots and settles
+33.7 ns after EN while the core is held latched, and the core is released 35.1 ns after EN.
 
-The core is released on a `ref_clk` edge, so the lock time moves little with the phase of the
-reference at EN above the free-running frequency (87 to 94 ns at typical). Below it the DAC line's
-drift after release spreads it from 68 to 107 ns.
+![Lock transient at the pins, typical, slowest enable instant](plots/lock_transient.png)
+
+This is the slowest enable instant of the `lock_time` sweep at tt_25C_1v80, with the reference 2% below
+twice the free-running frequency and at 90 degrees at EN. The core is released 32.7 ns after EN, and
+the phase of the IP edges against half the reference enters the 5 degree band about its final value
+at 107.0 ns. The crossings before release come from the output buffers waking up while the core is
+held, and they play no part in the lock time.
+
+![Lock time against the reference phase at EN, 2% above and below, three corners](plots/lock_time.png)
+
+The `lock_time` bench at the three corners, with the reference 2% above (solid) and 2% below (dashed)
+twice the free-running frequency at the code nearest 200 MHz. The core is released on a `ref_clk`
+edge, so above the free-running frequency the lock time moves little with the phase at EN (87 to
+94 ns at typical). Below it the drift of the DAC line after release spreads the time, from 68 to
+107 ns at typical and from 87 to 160 ns at ss_n40C_1v62, whose worst case is a narrow peak near
+67 degrees found by the refinement. The steps of about 5 ns are whole output periods.
+
+![Signed I/Q phase error of 30 mismatch samples, typical](plots/iq_histogram.png)
+
+The `iq_phase` bench runs 30 mismatch samples at tt_25C_1v80, every one at code 29, and all 30 lock.
+The signed error has a sigma of 0.393 degrees about a mean of -0.071 degrees, and the largest error
+is -1.02 degrees.
+
+![Lock range against reference amplitude, model and transistors](plots/lock_range_amplitude.png)
+
+The lines are the lock edges of the real-number model against the REF amplitude, from
+`model/lock_range.py` with the tt_25C_1v80 parameters that the model bench measured, and the circles
+are the edges that the `lock_range` (20 mV, -30 dBm) and `weak_lock` (6.325 mV, -40 dBm) benches found
+at each corner. Each model point is judged like the bench, on the output edges from 300 to 500 ns, with
+both instants stretched below 20 mV in proportion to Adler's time constant. The model's edges are
+proportional to the amplitude, from +0.57% and -0.58% at 2.5 mV to +9.1% and -9.3% at 40 mV. At typical
+the transistor edges lie within the benches' 0.25% search step of the model at both amplitudes. At
+ff_85C_1v98 the -40 dBm edges (+1.0% and -0.75%) fall below a proportional scaling of the -30 dBm ones
+(3.75%), and the model carries typical parameters only.
 
 ![Drawn core and injection pair](plots/layout.png)
 
