@@ -103,12 +103,12 @@ held, and they play no part in the lock time.
 
 ![Lock time against the reference phase at EN, 2% above and below, three corners](plots/lock_time.png)
 
-The `lock_time` bench at the three corners, with the reference 2% above (solid) and 2% below (dashed)
-twice the free-running frequency at the code nearest 200 MHz. The core is released on a `ref_clk`
-edge, so above the free-running frequency the lock time moves little with the phase at EN (87 to
-94 ns at typical). Below it the drift of the DAC line after release spreads the time, from 68 to
-107 ns at typical and from 87 to 160 ns at ss_n40C_1v62, whose worst case is a narrow peak near
-67 degrees found by the refinement. The steps of about 5 ns are whole output periods.
+The plot gives the `lock_time` bench at the three corners, with the reference 2% above (solid) and 2%
+below (dashed) twice the free-running frequency at the code nearest 200 MHz. The core is released on a
+`ref_clk` edge, so above the free-running frequency the lock time moves little with the phase at EN
+(87 to 94 ns at typical). Below it the drift of the DAC line after release spreads the time, from 68
+to 107 ns at typical and from 87 to 160 ns at ss_n40C_1v62, whose worst case is a narrow peak near 67
+degrees found by the refinement. The steps of about 5 ns are whole output periods.
 
 ![Signed I/Q phase error of 30 mismatch samples, typical](plots/iq_histogram.png)
 
