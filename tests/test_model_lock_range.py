@@ -18,15 +18,19 @@ def write_parameters(path):
         f"lock_up {LOCK_UP}",
         f"lock_down {LOCK_DOWN}",
         "lock_phase 0.1",
+        "lock_harmonic 0.1",
         "bias_delay 30",
         "sync_latency 2.5",
         "release_delay 1",
         "timer_delay 30",
         "start_phase 0",
         "start_phase_slope 0",
-        "start_error 0",
-        "start_error_slope 0",
-        "start_settle 10",
+        "fast_error 0.1",
+        "fast_error_slope 0",
+        "fast_settle 5",
+        "slow_error 0",
+        "slow_error_slope 0",
+        "slow_settle 50",
     ]
     path.write_text("\n".join(lines) + "\n")
 
