@@ -65,7 +65,7 @@ clean:
 
 # Datasheet plots from a signoff run folder and a model parameter file, each named as the plots name it:
 #   make plots RUN=work/full SOURCE="CI run of 1698028, extracted core" \
-#     MODEL_PARAMETERS=work/gamil_lo.params MODEL_SOURCE="model, parameters from ..."
+#     MODEL_PARAMETERS=work/gamil_lo.params MODEL_SOURCE="model, model bench parameters at tt_25C_1v80"
 # The PNG files are committed beside their generator.
 plots:
 	@test -n "$(RUN)" -a -n "$(SOURCE)" -a -n "$(MODEL_PARAMETERS)" -a -n "$(MODEL_SOURCE)" || \

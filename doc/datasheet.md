@@ -119,14 +119,15 @@ is -1.02 degrees.
 ![Lock range against reference amplitude, model and transistors](plots/lock_range_amplitude.png)
 
 The lines are the lock edges of the real-number model against the REF amplitude, from
-`model/lock_range.py` with the tt_25C_1v80 parameters that the model bench measured, and the circles
-are the edges that the `lock_range` (20 mV, -30 dBm) and `weak_lock` (6.325 mV, -40 dBm) benches found
-at each corner. Each model point is judged like the bench, on the output edges from 300 to 500 ns, with
-both instants stretched below 20 mV in proportion to Adler's time constant. The model's edges are
-proportional to the amplitude, from +0.57% and -0.58% at 2.5 mV to +9.1% and -9.3% at 40 mV. At typical
-the transistor edges lie within the benches' 0.25% search step of the model at both amplitudes. At
-ff_85C_1v98 the -40 dBm edges (+1.0% and -0.75%) fall below a proportional scaling of the -30 dBm ones
-(3.75%), and the model carries typical parameters only.
+`model/lock_range.py` with the parameters that the model bench measured at tt_25C_1v80 (edges of
++4.5625% and -4.625% at 20 mV), and the circles are the edges that the `lock_range` (20 mV, -30 dBm)
+and `weak_lock` (6.325 mV, -40 dBm) benches found at each corner. Each model point is judged like the
+bench, on the output edges from 300 to 500 ns, with both instants stretched below 20 mV in proportion
+to Adler's time constant. The model's edges are proportional to the amplitude, from +0.57% and -0.58%
+at 2.5 mV to +9.1% and -9.3% at 40 mV. At typical the transistor edges lie within the benches' 0.25%
+search step of the model at both amplitudes. At ff_85C_1v98 the -40 dBm edges (+1.0% and -0.75%) fall
+below a proportional scaling of the -30 dBm ones (3.75%), and the model carries typical parameters
+only.
 
 ![Drawn core and injection pair](plots/layout.png)
 
