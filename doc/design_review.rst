@@ -268,3 +268,19 @@ still fails, the last column says so, and the row stands in the pending list of 
        75% of the supply at tt and ff, where the ramp row has no window left to judge the release.
        Four attempts are in the design notes.
      - ``startup`` at the crossing in ``make crossings``. The miss stands in the pending list.
+   * - 35
+     - The first real-number model, with a sine injection characteristic, the stable phase taken at
+       zero offset and one exponential for the start transient, missed the transistors' lock time by
+       up to 29.7% at typical (2% below, 112.5 degrees at EN), against 20%.
+     - Serious
+     - The start transient is fitted with a fast and a slow exponential (26% over 8 ns and 2.7% over
+       29 ns at typical), and the characteristic gets a second harmonic fitted from the stable phases
+       at -3, -1, +1 and +3%. The largest difference fell to 16.8%.
+     - ``model_lock_time`` (``model`` bench at typical, 16 instants for each offset sign).
+   * - 36
+     - A REF coupling capacitor drawn at a tenth of its size leaves about 40% of the source EMF across
+       the injection gates and roughly halves the lock range, which no short bench would show.
+     - Moderate
+     - The ``inject`` bench reads the 400 MHz drive across the injection gates (85.6%, 83.2% and
+       86.7% at tt, ff and ss), and the planted fault with 7 um plates reads 39 to 51%.
+     - ``ref_coupling`` at every corner, and its planted fault.

@@ -7,6 +7,21 @@ involves the core comes from its extracted layout, with the other blocks from th
 The corners are those of the sign-off configuration (tt_25C_1v80, ss_n40C_1v62 with R and C high,
 ff_85C_1v98 with R and C low).
 
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDDA, VSSA | supply | 1.62 to 1.98 V | analog blocks and output buffers |
+| VDDD, VSSD | supply | equal to VDDA | self-test logic |
+| EN | in | CMOS | high runs the LO, low powers every analog block down |
+| TEST | in | CMOS | high gates the injection off for the frequency count |
+| TRIM[5:0] | in | CMOS | frequency trim, binary, 32 is untrimmed |
+| REF | in | analog | 400 MHz reference, -30 dBm from 50 ohm, AC-coupled inside, unterminated |
+| IP, IN, QP, QN | out | CMOS | 200 MHz quadrature outputs, QP lags IP by 90 degrees, 50 fF each |
+| RST_N | in | CMOS | self-test logic reset, active low |
+| LOCK, DONE | out | CMOS | lock flag, count valid |
+| COUNT[9:0] | out | CMOS | oscillator count over the last window |
+
 ## Operation
 
 - EN high starts the constant-gm bias. Bias-good rises once the unit current is above 80% of its
@@ -75,6 +90,27 @@ The lock time meets its limit at every corner, but the time from release to lock
 longer trim DAC unit, whose gate line is still settling when the core is released. The largest trim
 step at ff_85C_1v98 (1.018%) and the trim ranges at ss_n40C_1v62 (24.72% and 24.27%) miss their limits. These cases are open
 in the design notes.
+
+## Model
+
+`model/gamil_lo.sv` is a real-number SystemVerilog model of the macro at its pins for chip
+simulation, and it contains the self-test RTL. REF enters as a clock that rises at each
+positive-going zero crossing, with its amplitude as a real input (`reference_mv`, 20 mV peak EMF at
+-30 dBm). The phase of the I output is integrated in steps of 20 ps with Adler's equation for the 2f
+phase error, whose injection term scales with the amplitude and is gated off by TEST. The start is a
+bias delay, a release on the first reference crossing after the synchroniser latency, a start phase,
+and a frequency error that decays with a fast and a slow time constant.
+
+The parameters are read from a text file (`gamil_lo.params`), which the `model` bench writes at its
+corner from transistor runs of the macro. Each line holds a name and a value, and 64 lines
+`f_free CODE HZ` give the free-running frequency of each trim code. A missing or unknown name stops
+the simulation.
+
+The `model` bench compares the model's lock time with the transistors' at 16 enable instants for
+each sign of the 2% offset, at tt_25C_1v80. The largest difference is 16.8% against a limit of 20%
+(`signoff sim` of the `model` bench on commit fb2847f, extracted core). The model's lock range is
+proportional to the REF amplitude, which reads higher than the transistors at -40 dBm (see the lock
+range plot).
 
 ## Curves
 

@@ -1165,6 +1165,43 @@ degrees in the first cycle after release, and the instants at the boundary betwe
 points (ref_phase 39 to 51 degrees) are the slowest. At ff two isolated instants (ref_phase 275.6
 and 315.0 degrees) take 150.7 and 116.2 ns. The release edge was not revisited with the boost.
 
+## Model
+
+The real-number model `model/gamil_lo.sv` integrates the phase of the I output in steps of 20 ps,
+with Adler's equation for the 2f phase error and a start transient, and contains the self-test RTL.
+The `model` bench takes every parameter from transistor runs of the macro at its own corner, writes
+them to `gamil_lo.params` in its run folder and compares the model's lock time with the transistors'
+at 16 enable instants for each offset sign. Both times come from the same edge-phase measurement.
+
+| parameter | transistor run |
+|---|---|
+| f_free for the 64 codes | one trim sweep, injection off, and the settled run at the code nearest 200 MHz |
+| lock_up, lock_down | lock edges at 20 mV, four bisections (0.06%) |
+| lock_phase, lock_harmonic | stable 2f phase locked at -3, -1, +1 and +3% |
+| bias_delay, sync_latency, release_delay | test-mode starts at four reference phases, bias-good and release |
+| start_phase, fast and slow error | the same starts, fitted edge by edge over 120 ns after release |
+| timer_delay | a start with no reference |
+
+- **Plain Adler with one start exponential missed by 30%.** The first bench (`signoff sim` of the
+  `model` bench at tt_25C_1v80, extracted core, run mb1) gave 29.7%, with the worst at 2% below.
+  Two causes showed in the waveforms. The start transient has a slow part besides the fast one
+  (26% over 8 ns and 2.7% over 29 ns at typical), and one exponential left 3 to 4 degrees of phase
+  error, as large as the lock band. The stable phase also swings 61 degrees of 2f between -2% and
+  +2%, where a sine characteristic with the measured lock edges gives 52. The start is now fitted with
+  two exponentials (0.2 degrees rms), and the characteristic gets a second harmonic fitted from the
+  stable phases at four offsets other than the compared ones (-0.075 at typical). The same bench then
+  gave 16.8% (run mb2, commit fb2847f).
+- **Remaining error.** The lock time is the first edge after which the phase stays within 5 degrees,
+  so it moves in whole LO periods (about 5 ns). Most instants agree to 0.1 ns or differ by one period.
+  The worst ones (-12 to -17% at 2% below, reference phase 22.5 to 90 degrees at EN) are those with
+  the shortest wait from bias-good to release. There the transistors approach the stable phase more
+  slowly than the model, so the age dependence fitted from the test-mode starts (3.9 to 5.8 ns) is
+  too weak for them.
+- **Lock range at other amplitudes.** The model scales both edges with the amplitude. The
+  `weak_lock` bench reads 1.25% at -40 dBm at typical against 1.44% from that scaling, and 0.75 to
+  1.0% at ff_85C_1v98 against 1.19% (CI run of 1698028, extracted core), so the model is optimistic
+  at low amplitude.
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench at the four crossings of `benches/crossings.toml`
