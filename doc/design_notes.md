@@ -1202,6 +1202,12 @@ at 16 enable instants for each offset sign. Both times come from the same edge-p
   1.0% at ff_85C_1v98 against 1.19% (CI run of 1698028, extracted core), so the model is optimistic
   at low amplitude.
 
+- **REF coupling fault.** The planted fault draws the two REF coupling plates at 7 um instead of
+  22 um, a tenth of the capacitance. The `inject` bench then reads 39 to 51% of the source EMF across
+  the injection gates instead of 83 to 87%, and `lock_range` at tt_25C_1v80 on the patched netlist
+  reads 2.25% on both sides instead of 4.5% (`signoff sim`, extracted core), so the model's lock edges
+  would halve with it. The fault is aimed at the 15 s `inject` bench rather than at `lock_range`.
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench at the four crossings of `benches/crossings.toml`
