@@ -28,7 +28,7 @@ vref ref_src 0 sin(0 {ref_mv*1m} {fref} 0 0 {ref_phase})
 rref ref_src ref 50
 
 * MACRO
-xlo vdda 0 en test trim0 trim1 trim2 trim3 trim4 trim5 ref ip in qp qn osc_clk ref_clk gamil_lo
+xlo vdda 0 en test trim0 trim1 trim2 trim3 trim4 trim5 ref ip in qp qn osc_clk ref_clk bgood gamil_lo
 
 * OUTPUT PINS
 cip ip 0 50f

@@ -35,7 +35,7 @@ RAMP_SHARE = 0.75
 OUTPUTS = ["v(xlo.vbn)", "v(xlo.vinj)", "v(xlo.vcml)"]
 FINAL_SPAN = 20e-9
 
-COLUMNS = ["time", "i(vprobe)", "v(xlo.oip)", "v(xlo.oin)", "v(xlo.run)", "v(xlo.bgood)", "v(en)"] + STATE + OUTPUTS
+COLUMNS = ["time", "i(vprobe)", "v(xlo.oip)", "v(xlo.oin)", "v(xlo.run)", "v(bgood)", "v(en)"] + STATE + OUTPUTS
 
 
 def load(name):
@@ -92,7 +92,7 @@ def release(table, origin, level):
 
 def bias_good(table, origin, moment, level):
     """Last rising crossing of bgood through half the supply between origin and moment."""
-    edges = measure.crossings(table["time"], table["v(xlo.bgood)"], 0.5 * level, "rise", origin)
+    edges = measure.crossings(table["time"], table["v(bgood)"], 0.5 * level, "rise", origin)
     edges = [edge for edge in edges if edge <= moment]
     if not edges:
         raise measure.MeasureError("run released before bgood rose")
@@ -141,7 +141,7 @@ def held_on_ramp(table, ramp_level):
     """Highest run over the supply during a ramp, from RAMP_SHARE until bgood first rises, in %."""
     time = table["time"]
     supply_now = table["v(en)"]
-    good = measure.crossings(time, table["v(xlo.bgood)"], 0.5 * ramp_level, "rise", 0.0)
+    good = measure.crossings(time, table["v(bgood)"], 0.5 * ramp_level, "rise", 0.0)
     if not good:
         raise measure.MeasureError("bgood never rose on the supply ramp")
     shares = [run / supply for moment, run, supply in zip(time, table["v(xlo.run)"], supply_now)

@@ -11,7 +11,7 @@ xprobe probe_drain xlo.vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vprobe) xlo.oip xlo.oin xlo.run xlo.bgood en xlo.xrelease.first_q xlo.xrelease.second_q xlo.xrelease.timer xlo.vbn xlo.vinj xlo.vcml
+save i(vprobe) xlo.oip xlo.oin xlo.run bgood en xlo.xrelease.first_q xlo.xrelease.second_q xlo.xrelease.timer xlo.vbn xlo.vinj xlo.vcml
 
 * EN edge at 20 ns, then EN low for 5 ns from 200 ns
 let drive = @ven[pwl]
@@ -20,6 +20,6 @@ let rise_end = drive[4]
 let high = drive[5]
 alter @ven[pwl] = [ 0 0 $&rise_start 0 $&rise_end $&high 200n $&high 200.1n 0 205n 0 205.1n $&high ]
 tran 10p 330n 0 50p
-wrdata startup_mismatch.txt i(vprobe) v(xlo.oip) v(xlo.oin) v(xlo.run) v(xlo.bgood) v(en) v(xlo.xrelease.first_q) v(xlo.xrelease.second_q) v(xlo.xrelease.timer) v(xlo.vbn) v(xlo.vinj) v(xlo.vcml)
+wrdata startup_mismatch.txt i(vprobe) v(xlo.oip) v(xlo.oin) v(xlo.run) v(bgood) v(en) v(xlo.xrelease.first_q) v(xlo.xrelease.second_q) v(xlo.xrelease.timer) v(xlo.vbn) v(xlo.vinj) v(xlo.vcml)
 .endc
 .end

@@ -23,10 +23,11 @@ def logic_lines():
         ".model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
         "vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 10n 0 10.1n {vdd})",
         "rrst rst_src rst_n 100",
-        "ainputs [rst_n en test osc_clk ref_clk] [d_rst_n d_en d_test d_osc d_ref] to_logic",
-        "alogic [d_rst_n d_en d_test d_osc d_ref] [d_lock d_done d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_c8 d_c9]"
+        "ainputs [rst_n en bgood test osc_clk ref_clk] [d_rst_n d_en d_bgood d_test d_osc d_ref] to_logic",
+        "alogic [d_rst_n d_en d_bgood d_test d_osc d_ref] [d_lock d_done d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_c8 d_c9]"
         " selftest",
         "aoutputs [d_lock d_done] [lock done] from_logic",
+        "cpin_bgood bgood 0 2f",
         "clock lock 0 10f",
         "cdone done 0 10f",
     ]

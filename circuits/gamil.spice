@@ -1,6 +1,6 @@
 * Gamil LO macro: analog blocks and their wiring
 
-.subckt gamil_lo VDDA VSSA EN TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 REF IP IN QP QN osc_clk ref_clk
+.subckt gamil_lo VDDA VSSA EN TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 REF IP IN QP QN osc_clk ref_clk bgood
 
 * BIAS
 xbias VDDA VSSA EN vbn vinj vcml bgood gamil_bias

@@ -9,6 +9,7 @@ module gamil_selftest #(
 ) (
     input  logic       rst_n,
     input  logic       en,
+    input  logic       bias_good,  // low at power-up until the bias settles, and while EN is low
     input  logic       test,
     input  logic       osc_clk,
     input  logic       ref_clk,
@@ -20,9 +21,10 @@ module gamil_selftest #(
   localparam int COUNT_MAX = 1023;
 
   // RESETS
-  // EN low acts as a reset of both domains, asserted at once and released on each domain's clock.
+  // EN low and bias-good low act as a reset of both domains, asserted at once and released on each
+  // domain's clock. Bias-good is the power-on reset, because RST_N and EN may be high from power-up.
   logic run_n;
-  assign run_n = rst_n & en;
+  assign run_n = rst_n & en & bias_good;
 
   logic [1:0] ref_reset_sync;
   logic ref_reset_n;
@@ -60,19 +62,19 @@ module gamil_selftest #(
   // its period after the transition: high means the transition lies within a quarter period of a
   // rising edge, so the gate is captured on the falling edge, and the other way round.
   logic osc_sample;
-  logic [1:0] osc_sample_sync;
+  logic osc_sample_settled;
   logic osc_after_gate;
   always_ff @(posedge ref_clk or negedge ref_reset_n)
     if (!ref_reset_n) begin
       osc_sample <= 1'b0;
-      osc_sample_sync <= '0;
+      osc_sample_settled <= 1'b0;
       osc_after_gate <= 1'b0;
     end else begin
       osc_sample <= osc_div;
-      osc_sample_sync <= {osc_sample_sync[0], osc_sample};
+      osc_sample_settled <= osc_sample;
       // Three reference cycles after ref_div rose, the second stage holds the sample taken one
       // reference cycle after it.
-      if (ref_prescale == 2'd0) osc_after_gate <= osc_sample_sync[0];
+      if (ref_prescale == 2'd0) osc_after_gate <= osc_sample_settled;
     end
 
   // REFERENCE DOMAIN
@@ -107,8 +109,12 @@ module gamil_selftest #(
   logic osc_tag;
   logic count_fresh;
   logic sample_on_fall;  // held through each window, changed only between windows
+  logic window_start, read_end;
+  logic watchdog_expired;  // oscillator domain
 
   assign count_fresh = tag_sync[2] == expect_tag;
+  assign read_end = state == READ && timer == 10'(READ_DELAY - 1);
+  assign window_start = !test_edge && ((state == WAIT && timer == 10'(START_DELAY - 1)) || read_end);
 
   always_ff @(posedge ref_div or negedge window_reset_n)
     if (!window_reset_n) begin
@@ -144,7 +150,7 @@ module gamil_selftest #(
             gate <= 1'b0;
           end
           READ:
-          if (timer == 10'(READ_DELAY - 1)) begin
+          if (read_end) begin
             // The oscillator count is static here, so it is read across domains as a quasi-static bus.
             state <= GATE;
             timer <= '0;
@@ -158,12 +164,32 @@ module gamil_selftest #(
       end
     end
 
+  // LOCK FLAG
+  // The oscillator-side watchdog holds its expiry until this domain has cleared the flag and answered,
+  // so LOCK cannot rise on an old flag when a lost reference returns. The window in hand when the
+  // expiry is seen may hold a count from before the loss, and only a window started after it can set
+  // the flag again.
+  logic [1:0] expiry_sync;
+  logic expiry_seen;   // answer to the watchdog, raised with the flag's clear
+  logic window_stale;  // the window in hand started before the expiry was seen
   logic lock_flag;
+
+  always_ff @(posedge ref_div or negedge window_reset_n)
+    if (!window_reset_n) begin
+      expiry_sync <= '0;
+      expiry_seen <= 1'b0;
+      window_stale <= 1'b0;
+    end else begin
+      expiry_sync <= {expiry_sync[0], watchdog_expired};
+      expiry_seen <= expiry_sync[1];
+      if (expiry_sync[1]) window_stale <= 1'b1;
+      else if (window_start) window_stale <= 1'b0;
+    end
+
   always_ff @(posedge ref_div or negedge window_reset_n)
     if (!window_reset_n) lock_flag <= 1'b0;
-    else if (test_edge || test_mode) lock_flag <= 1'b0;
-    else if (state == READ && timer == 10'(READ_DELAY - 1))
-      lock_flag <= count_fresh && osc_count == 10'(WINDOW_CYCLES);
+    else if (test_edge || test_mode || expiry_sync[1]) lock_flag <= 1'b0;
+    else if (read_end) lock_flag <= count_fresh && !window_stale && osc_count == 10'(WINDOW_CYCLES);
 
   always_ff @(posedge ref_div or negedge window_reset_n)
     if (!window_reset_n) tag_sync <= '0;
@@ -180,7 +206,6 @@ module gamil_selftest #(
   logic gate_on_rise, gate_on_fall;
   logic [2:0] gate_sync;
   logic [9:0] watchdog;
-  logic watchdog_expired;
 
   always_ff @(posedge osc_div or negedge count_reset_n)
     if (!count_reset_n) gate_on_rise <= 1'b0;
@@ -205,10 +230,19 @@ module gamil_selftest #(
       osc_count <= osc_count + 10'd1;
     end
 
+  // WATCHDOG
+  // The expiry is held, through any gate fall, until the reference domain answers.
+  logic [1:0] seen_sync;
+  always_ff @(posedge osc_div or negedge count_reset_n)
+    if (!count_reset_n) seen_sync <= '0;
+    else seen_sync <= {seen_sync[0], expiry_seen};
+
   always_ff @(posedge osc_div or negedge count_reset_n)
     if (!count_reset_n) watchdog <= '0;
+    else if (seen_sync[1]) watchdog <= '0;
+    else if (watchdog_expired) watchdog <= watchdog;
     else if (!gate_sync[1] && gate_sync[2]) watchdog <= '0;
-    else if (!watchdog_expired) watchdog <= watchdog + 10'd1;
+    else watchdog <= watchdog + 10'd1;
 
   assign watchdog_expired = watchdog == 10'(WATCHDOG_CYCLES);
 

@@ -4,6 +4,7 @@
 module lock_cases_tb;
 
   logic rst_n = 1'b0, en = 1'b0, test = 1'b0;
+  wire bias_good = en;  // the bias settles at once
   logic osc_clk = 1'b0, ref_clk = 1'b0;
   logic lock, done;
   logic [9:0] count;
@@ -11,12 +12,14 @@ module lock_cases_tb;
   bit ref_running = 1'b1;
   int failures = 0, checks = 0;
   int done_pulses = 0;
+  int lock_rises = 0;
 
   gamil_selftest dut (.*);
 
   always #1.25 if (ref_running) ref_clk = ~ref_clk;
   initial forever #(osc_half) osc_clk = ~osc_clk;
   always @(posedge done) done_pulses++;
+  always @(posedge lock) lock_rises++;
 
   task automatic expect_level(string name, logic value, logic wanted);
     checks++;
@@ -51,6 +54,20 @@ module lock_cases_tb;
     ref_running = 1'b0;
     #7000 expect_level("reference lost", lock, 1'b0);
     ref_running = 1'b1;
+
+    // STALE FLAG: the reference stops for 7 us in mid-window and returns with the core 1% off
+    restart();
+    #6000 expect_level("locked before the loss", lock, 1'b1);
+    #2500 ref_running = 1'b0;
+    osc_half = 2.5 * 1.01;
+    #7000 ref_running = 1'b1;
+    lock_rises = 0;
+    #12000 expect_level("1% off after the loss", lock, 1'b0);
+    checks++;
+    if (lock_rises != 0) begin
+      failures++;
+      $display("FAIL LOCK rose %0d times after the reference returned", lock_rises);
+    end
 
     // OFFSET: 1% off on either side never locks
     osc_half = 2.5 * 1.01;

@@ -8,6 +8,7 @@ module window_phase_tb;
   localparam real JITTER = 0.015;  // peak, per edge
 
   logic rst_n = 1'b0, en = 1'b0, test = 1'b0;
+  wire bias_good = en;  // the bias settles at once
   logic osc_clk = 1'b0, ref_clk = 1'b0;
   logic lock, done;
   logic [9:0] count;
