@@ -58,3 +58,32 @@ def summary(text, names):
         if values[name] < 0:
             raise measure.MeasureError(f"summary value of {name} is negative")
     return values
+
+
+def listed_failures(text):
+    """Number of lines that report a failed check."""
+    return sum(1 for line in text.splitlines() if line.startswith("FAIL "))
+
+
+def model_parameters(text, frequencies):
+    """A model parameter file: the named values of text, with its f_free table replaced."""
+    if len(frequencies) != 64:
+        raise measure.MeasureError(f"need 64 free-running frequencies, have {len(frequencies)}")
+    kept = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if fields[0] == "f_free":
+            continue
+        if len(fields) != 2:
+            raise measure.MeasureError(f"parameter line {number} does not read NAME VALUE: {line}")
+        try:
+            float(fields[1])
+        except ValueError:
+            raise measure.MeasureError(f"parameter line {number} has no number: {line}")
+        kept.append(f"{fields[0]} {fields[1]}")
+    if not kept:
+        raise measure.MeasureError("the parameter file holds no named values")
+    table = [f"f_free {code} {frequency:.9g}" for code, frequency in enumerate(frequencies)]
+    return "\n".join(kept + table) + "\n"

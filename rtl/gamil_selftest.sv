@@ -5,7 +5,8 @@ module gamil_selftest #(
     parameter int WINDOW_CYCLES = 512,   // prescaled reference cycles per window
     parameter int START_DELAY = 32,      // prescaled reference cycles before the first window
     parameter int READ_DELAY = 16,       // prescaled reference cycles from window end to count read
-    parameter int WATCHDOG_CYCLES = 600  // prescaled oscillator cycles without a window end
+    parameter int WATCHDOG_CYCLES = 600,  // prescaled oscillator cycles without a window end
+    parameter int ANSWER_CYCLES = 32      // prescaled reference cycles for the counter to answer a gate rise
 ) (
     input  logic       rst_n,
     input  logic       en,
@@ -103,7 +104,8 @@ module gamil_selftest #(
   window_state_t state;
   logic [9:0] timer;
   logic gate;
-  logic expect_tag;
+  logic tag_at_start;   // counter's tag when the gate rose
+  logic tag_answered;   // counter's tag ANSWER_CYCLES later
   logic [2:0] tag_sync;
   logic [9:0] osc_count;
   logic osc_tag;
@@ -112,7 +114,10 @@ module gamil_selftest #(
   logic window_start, read_end;
   logic watchdog_expired;  // oscillator domain
 
-  assign count_fresh = tag_sync[2] == expect_tag;
+  // A count is fresh when the counter answered this window's gate rise early, with exactly one tag
+  // toggle. A stopped oscillator never answers, and one that restarts in mid-window answers late,
+  // so neither reports a part count.
+  assign count_fresh = tag_answered != tag_at_start && tag_sync[2] == tag_answered;
   assign read_end = state == READ && timer == 10'(READ_DELAY - 1);
   assign window_start = !test_edge && ((state == WAIT && timer == 10'(START_DELAY - 1)) || read_end);
 
@@ -121,7 +126,8 @@ module gamil_selftest #(
       state <= WAIT;
       timer <= '0;
       gate <= 1'b0;
-      expect_tag <= 1'b0;
+      tag_at_start <= 1'b0;
+      tag_answered <= 1'b0;
       count <= '0;
       done <= 1'b0;
       sample_on_fall <= 1'b0;
@@ -129,6 +135,12 @@ module gamil_selftest #(
       done <= 1'b0;
       if ((state == WAIT && timer == 10'(START_DELAY / 2)) || (state == READ && timer == 10'(READ_DELAY / 2)))
         sample_on_fall <= osc_after_gate;
+      if (window_start) begin
+        tag_at_start <= tag_sync[2];
+        tag_answered <= tag_sync[2];
+      end else if (state == GATE && timer == 10'(ANSWER_CYCLES - 1)) begin
+        tag_answered <= tag_sync[2];
+      end
       if (test_edge) begin
         state <= WAIT;
         timer <= '0;
@@ -141,7 +153,6 @@ module gamil_selftest #(
             state <= GATE;
             timer <= '0;
             gate <= 1'b1;
-            expect_tag <= ~expect_tag;
           end
           GATE:
           if (timer == 10'(WINDOW_CYCLES - 1)) begin
@@ -155,7 +166,6 @@ module gamil_selftest #(
             state <= GATE;
             timer <= '0;
             gate <= 1'b1;
-            expect_tag <= ~expect_tag;
             count <= count_fresh ? osc_count : '0;
             done <= test_mode;
           end

@@ -52,4 +52,4 @@ def test_lock_cases(tmp_path):
     result = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True, check=True)
     counts = summary(result.stdout)
     assert counts is not None, result.stdout
-    assert counts[0] == 13 and counts[1] == 0, result.stdout
+    assert counts[0] == 17 and counts[1] == 0, result.stdout

@@ -10,6 +10,7 @@ module lock_cases_tb;
   logic [9:0] count;
   real osc_half = 2.5;
   bit ref_running = 1'b1;
+  bit osc_running = 1'b1;
   int failures = 0, checks = 0;
   int done_pulses = 0;
   int lock_rises = 0;
@@ -17,7 +18,7 @@ module lock_cases_tb;
   gamil_selftest dut (.*);
 
   always #1.25 if (ref_running) ref_clk = ~ref_clk;
-  initial forever #(osc_half) osc_clk = ~osc_clk;
+  initial forever #(osc_half) if (osc_running) osc_clk = ~osc_clk;
   always @(posedge done) done_pulses++;
   always @(posedge lock) lock_rises++;
 
@@ -68,6 +69,22 @@ module lock_cases_tb;
       failures++;
       $display("FAIL LOCK rose %0d times after the reference returned", lock_rises);
     end
+
+    // STOPPED OSCILLATOR: stopped in the read delay with a count of 512 in hand, for three windows
+    osc_half = 2.5;
+    restart();
+    #6000 expect_level("locked before the oscillator stops", lock, 1'b1);
+    wait (dut.state == 2 && dut.timer == 8);
+    osc_running = 1'b0;
+    lock_rises = 0;
+    #16000 expect_level("oscillator stopped", lock, 1'b0);
+    checks++;
+    if (lock_rises != 0) begin
+      failures++;
+      $display("FAIL LOCK rose %0d times with the oscillator stopped", lock_rises);
+    end
+    osc_running = 1'b1;
+    #12000 expect_level("oscillator running again", lock, 1'b1);
 
     // OFFSET: 1% off on either side never locks
     osc_half = 2.5 * 1.01;
