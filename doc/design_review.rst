@@ -58,7 +58,8 @@ still fails, the last column says so, and the row stands in the pending list of 
      - Serious
      - EN and TEST are synchronised into both domains, EN low clears LOCK and the window at once, every
        TEST edge restarts the window, and an oscillator-side watchdog clears LOCK.
-     - Built in the RTL. The logic bench that runs these sequences is not written yet.
+     - The ``logic`` bench runs each sequence in Icarus around the real-number model (``logic_bench``
+       and ``logic_checks`` rows).
    * - 6
      - A 256-cycle window resolves only 0.5% above 156 MHz, and osc_clk reaches 358 MHz against a 260 MHz
        constraint.
@@ -145,8 +146,11 @@ still fails, the last column says so, and the row stands in the pending list of 
      - After a reference loss of several microseconds LOCK rises again for about 120 ns on a stale
        flag while the oscillator is 1% off.
      - Serious
-     - The watchdog clears the reference-domain lock flag.
-     - Not built yet. The logic bench that runs the sequence is in the pending list.
+     - The watchdog's expiry is synchronised into the reference domain, where it clears the lock flag
+       and marks the window in hand stale. The watchdog holds the expiry until that domain answers,
+       so LOCK cannot rise between the reference's return and the first fresh window.
+     - The ``logic`` bench stops the reference for 7 us at 12 points of the window and returns it
+       without injection (1% off) and with it, and ``tests/rtl/lock_cases_tb.sv`` in ``make check``.
    * - 18
      - A 45-degree start window was impossible and the wrong test, because the stable phase moves by
        about 30 degrees with the offset sign.

@@ -18,6 +18,62 @@ for the bias, and those development decks are not kept in the tree.
   rising edge alone failed 1 of the 256 runs, and on the falling edge alone 13. The logic now samples
   osc_div a quarter period after a gate transition and captures the gate on the edge that lies at
   least a quarter period away. All 256 runs count exactly 512.
+- **LOCK rose again on a stale flag after a reference loss.** The watchdog only masked LOCK. When
+  the reference returned after a loss of 7 us in mid-window, the gate fell, the watchdog restarted
+  and the mask dropped, while the lock flag from the window before the loss stood until the next read
+  (129 ns of LOCK high in an Icarus run with the oscillator 1% slow). A scratch sweep of 55 loss
+  instants over the window and losses of 6.1 and 7 us showed it in all 110 runs with the oscillator
+  1% slow, and in 106 of 110 with it still at 2:1, where LOCK rose before any fresh window. The watchdog's expiry now passes through
+  two flip-flops into the ref_div domain, where it clears the flag and marks the window in hand
+  stale, so only a window started after it can set the flag again. The watchdog holds its expiry
+  through any gate fall until the reference domain answers with a flip-flop raised on the same edge
+  as the clear. LOCK is therefore masked until the flag is low, whatever the order of the gate's fall,
+  the watchdog's reset and the synchroniser. The same sweep, widened to 6.1, 7 and 9 us and three
+  oscillator offsets (495 runs), raised LOCK in none.
+- **Logic unknown after power-up.** The two domains were reset by RST_N and EN alone. At power-up
+  with both already high nothing resets the flip-flops, so Icarus holds every output unknown, and in
+  silicon a random lock flag would raise LOCK for a whole window. Bias-good is now a third reset term
+  (input `bias_good`, net `bgood`, now the last port of `gamil_lo`), because it is low after power-up
+  until the bias settles and whenever EN is low. The `logic_reset` bench counts unknown output bits
+  after reset in eight cases. Without the bias-good term, four of them gave 230352 unknown bits, and
+  with it none do. Note that Icarus raises no event for a variable initialised in its declaration,
+  so a testbench that holds RST_N or EN low from time zero never resets the logic. Both logic
+  testbenches therefore start their inputs unknown.
+- **Count freshness lost while the oscillator was stopped.** The counter toggled a tag at each gate
+  rise it saw, and the reference side compared it with its own copy, toggled at each window start.
+  While the oscillator stood still the two matched again at every second window, and a count of 512
+  left from before the stop raised LOCK for a whole window each time. When it restarted after an odd
+  number of windows they stayed apart for good, so every later count read as stale (COUNT 0, and LOCK
+  never again until EN was cycled). The `logic` bench found both with `force` on the logic's
+  oscillator clock. A count is now fresh only when the tag toggled exactly once, within 32 prescaled
+  reference cycles of the gate's rise (`ANSWER_CYCLES`), so a stopped oscillator never answers and
+  one that restarts in mid-window answers late. The oscillator-side watchdog stops with the
+  oscillator, so it is this check that drops LOCK, at the first read after the stop.
+- The unread second stage of the osc_div sample was removed.
+
+### Logic benches
+
+The `logic` bench runs `benches/logic_tb.sv` in Icarus around the real-number model. Its parameter
+file is the typical one with the free-running table replaced by 78 MHz + 4 MHz per code, so the
+slowest frequency of the 0.5% resolution and 198 MHz (1% under 200 MHz) are both codes. The model's
+phase step is raised from 20 to 100 ps to keep the run near a minute and a half, which is ample for an
+Adler term that turns at a few MHz. Every case starts from EN low.
+
+| case | what must hold |
+|---|---|
+| locked at 2:1 (code 30, 20 mV) | LOCK low until a full first window, then high with COUNT 512 |
+| 513 and 511 counts (no injection) | COUNT 513 or 511, LOCK never rises |
+| EN low in mid-window, 100 ns and 5 ns | LOCK low at once, high again only after a full window |
+| TEST falls and rises in mid-window | every COUNT is a whole window's, the first DONE after a full window, LOCK low within 100 ns |
+| reference stopped for 7 us at 12 points of the window | LOCK low by the return, never high again without injection |
+| the same with injection on return, and a 2 us loss | LOCK high again only after a fresh window |
+| oscillator stopped in the gate and in the read delay, 2 and 3 windows | LOCK low after a window, high again only after a fresh one |
+| test mode at 78, 98, 150, 198, 250 and 330 MHz | three DONE pulses, COUNT within 0.5% at each |
+
+The `logic_reset` bench runs `benches/logic_reset_tb.sv` with eight copies of the logic: power-up with
+RST_N and EN high, an RST_N pulse, an EN pulse, EN raised late, power-up without the reference,
+without the oscillator, in test mode, and with a TEST edge. It samples LOCK, DONE and COUNT every
+2.5 ns after each copy's reset.
 
 ## Core
 
@@ -419,7 +475,7 @@ until each output is close, and a done latch then drops them out.
 | vbn | six tail units, 60 uA at tt | core, DAC, buffer and slicer tails |
 | vinj | three PMOS units into the ML replica, 30 uA | injection gate bias |
 | vcml | six PMOS units into the CML replica, 60 uA | CML common source |
-| bgood | done latch and two vbn units above 80% of final | release cell |
+| bgood | done latch and two vbn units above 80% of final | release cell, self-test logic reset |
 
 Bias-good rises only when the done latch is set, which needs the minimum boost time and both
 output senses, and when two vbn units carry 80% of their final current. Each sense device carries
