@@ -6,7 +6,9 @@ CROSSINGS := ff_85C_1v62 ff_85C_1v80_rchigh ss_n40C_1v80_rclow ss_n40C_1v62_rcty
 CROSSING_BENCHES := startup buffer trim system
 JOBS ?= 4
 
-.PHONY: all build check lock signoff plots layout crossings mismatch100 $(BENCHES) clean
+FLOW_OUT ?= /tmp/gamil_flow
+
+.PHONY: all build check lock signoff plots layout crossings mismatch100 flow $(BENCHES) clean
 
 all: build
 
@@ -28,6 +30,10 @@ build/layout/gamil_core.gds: layout/gamil_core.tcl circuits/gamil_core.spice
 	test -s $@
 
 layout: build/layout/gamil_core.gds
+
+# Stock OpenROAD flow for the self-test logic, run outside the tree
+flow:
+	flow/run.sh $(FLOW_OUT)
 
 check:
 	$(PYTHON) -m pytest -q tests
@@ -57,8 +63,15 @@ mismatch100: build
 clean:
 	rm -rf build
 
-# Datasheet plots from a signoff run folder: make plots RUN=work/full. The PNG files are committed beside their generator.
+# Datasheet plots from a signoff run folder and a model parameter file, each named as the plots name it:
+#   make plots RUN=work/full SOURCE="CI run of 1698028, extracted core" \
+#     MODEL_PARAMETERS=work/gamil_lo.params MODEL_SOURCE="model, model bench parameters at tt_25C_1v80"
+# The PNG files are committed beside their generator.
 plots:
-	$(PYTHON) doc/plots.py $(RUN)
+	@test -n "$(RUN)" -a -n "$(SOURCE)" -a -n "$(MODEL_PARAMETERS)" -a -n "$(MODEL_SOURCE)" || \
+		{ echo "plots needs RUN, SOURCE, MODEL_PARAMETERS and MODEL_SOURCE"; exit 1; }
+	mkdir -p build/model
+	$(PYTHON) model/lock_range.py $(MODEL_PARAMETERS) --out build/model/lock_range.csv
+	$(PYTHON) doc/plots.py $(RUN) build/model/lock_range.csv --source "$(SOURCE)" --model-source "$(MODEL_SOURCE)"
 	$(PYTHON_EXE) layout/render.py build/layout/gamil_core.gds doc/plots/layout.png \
 		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
