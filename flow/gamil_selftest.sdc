@@ -20,7 +20,8 @@ if { [llength [get_cells -quiet ref_div_buffer]] && [llength [get_cells -quiet o
   set_clock_uncertainty -hold 0.05 [get_clocks {ref_div osc_div}]
 
   # The reference and oscillator sides cross only through synchronisers (gate, osc_tag, osc_div
-  # sampled by osc_sample) and through osc_count, which is read while it is static.
+  # sampled by osc_sample, the watchdog's expiry and its answer) and through osc_count, which is read
+  # while it is static.
   set_clock_groups -asynchronous -group {ref_clk ref_div} -group {osc_clk osc_div}
 
   # osc_after_gate is loaded on the ref_clk edge that takes ref_prescale from 0 to 1, one cycle
@@ -41,9 +42,9 @@ set_false_path -to [get_pins {ref_reset_div_sync*/RESET_B osc_reset_div_sync*/RE
 # INPUTS
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 
-# rst_n and en clear the reset synchronisers asynchronously, and test passes through a three-stage
-# synchroniser, so none of them has a timed path.
-set_false_path -from [get_ports {rst_n en test}]
+# rst_n, en and bias_good clear the reset synchronisers asynchronously, and test passes through a
+# three-stage synchroniser, so none of them has a timed path.
+set_false_path -from [get_ports {rst_n en bias_good test}]
 
 # OUTPUTS
 # count, done and lock are read from outside well after they settle. They are timed against ref_div

@@ -257,6 +257,7 @@ module gamil_lo #(
   gamil_selftest selftest (
       .rst_n(rst_n),
       .en(en),
+      .bias_good(bias_good),
       .test(test),
       .osc_clk(osc_clk),
       .ref_clk(ref_clk),
