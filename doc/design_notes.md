@@ -1384,8 +1384,8 @@ folder sim2, routed layout, two cores):
 The clocks are ref_clk at 2.5 ns (400 MHz) and osc_clk at 2.78 ns (360 MHz). The
 divided clocks (ref_div, osc_div) are generated clocks, and osc_div times both of its edges. The two
 sides form asynchronous clock groups, because they cross only through synchronisers and through
-osc_count, which is read while it is static. The inputs en, test and rst_n are false paths, since
-each passes through a synchroniser first. The outputs are timed against ref_div with 2 ns kept for
+osc_count, which is read while it is static. The inputs en, test, rst_n and bias_good are false
+paths, since each passes through a synchroniser first. The outputs are timed against ref_div with 2 ns kept for
 the outside. Clock uncertainty is 0.1 ns for setup and 0.05 ns for hold. The SDC carries the 5%
 derate too, so the flow repairs against the figure that the bench reports.
 
