@@ -1,5 +1,3 @@
-"""Icarus runs of the self-test logic for the logic benches."""
-
 import os
 import shutil
 import subprocess

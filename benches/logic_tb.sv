@@ -49,10 +49,11 @@ module logic_tb;
     end
   end
 
+  // The new edges start 1 ns late, so the edge already scheduled always lands first.
   task automatic set_reference(real hz, real mv);
     reference_hz = hz;
     reference_mv = mv;
-    reference_origin = $realtime;
+    reference_origin = $realtime + 1.0;
     reference_edges = 0;
     reference_on = 1'b1;
   endtask
@@ -62,8 +63,8 @@ module logic_tb;
   realtime lock_rose = 0.0;
   bit done_expected = 1'b0;      // DONE pulses are allowed
   real done_target = 0.0;        // expected COUNT at each DONE pulse, 0 to skip
-  int count_first = -1, count_second = -1;  // COUNT values allowed while watch_count is set
-  bit watch_count = 1'b0;
+  bit watch_count = 1'b0;         // every COUNT change is checked
+  int watch_locked = -1;          // COUNT allowed then, besides one within 0.5% of watch_target
   real watch_target = 0.0;
 
   always @(posedge lock) begin
@@ -82,8 +83,7 @@ module logic_tb;
   always @(count)
     if (watch_count) begin
       checks++;
-      if (!(count == count_first || count == count_second
-            || (watch_target > 0.0 && within_resolution(count, watch_target)))) begin
+      if (!(count == watch_locked || (watch_target > 0.0 && within_resolution(count, watch_target)))) begin
         failures++;
         $display("FAIL COUNT changed to %0d, which no whole window gives, at %t", count, $realtime);
       end
@@ -159,13 +159,16 @@ module logic_tb;
 
   // CASES
   task automatic locked_at_two_to_one();
+    int rises_before;
     set_reference(400e6, 20.0);
+    rises_before = lock_rises;
     restart(CODE_SLOW, 1'b0);
     #(FIRST_NS - 100.0) expect_lock("locked, before the first window ends", 1'b0);
     expect_first_lock("locked at 2:1", enabled);
     #1 expect_true("locked, COUNT", count == 512, $sformatf("COUNT %0d, expected 512", count));
     #(3.0 * PERIOD_NS) expect_lock("locked, three windows on", 1'b1);
-    expect_true("locked, LOCK held", lock_rises == 1, $sformatf("LOCK rose %0d times", lock_rises));
+    expect_true("locked, LOCK held", lock_rises == rises_before + 1,
+                $sformatf("LOCK rose %0d times", lock_rises - rises_before));
   endtask
 
   task automatic one_count_off(int counts);
@@ -221,8 +224,7 @@ module logic_tb;
 
     // TEST falls in mid-window: injection locks the core, and only whole windows are reported
     watch_target = free_count;
-    count_first = 512;
-    count_second = 512;
+    watch_locked = 512;
     watch_count = 1'b1;
     next_window_start();
     rises_before = lock_rises;
