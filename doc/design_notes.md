@@ -75,6 +75,24 @@ RST_N and EN high, an RST_N pulse, an EN pulse, EN raised late, power-up without
 without the oscillator, in test mode, and with a TEST edge. It samples LOCK, DONE and COUNT every
 2.5 ns after each copy's reset.
 
+Results, all from `signoff sim signoff/gamil.toml BENCH --corner tt_25C_1v80`:
+
+| bench | tree | result |
+|---|---|---|
+| `logic` | 48825a5, Icarus and the model with its typical parameters | 188 checks, 0 failures, 2.1 minutes |
+| `logic`, earlier logic with only the power-on reset added | scratch copy | 19 failures |
+| `logic`, fault `lock_on_count_at_least_512` | patched copy of 6767afb | 2 failures, both in the 513-count case |
+| `logic_reset` | 3d9ba04 | 38314 samples, 0 unknown bits |
+| `system` | 3d9ba04, extracted core, other blocks schematic | LOCK high from 5.67 us, 0.073 ppm |
+| `system_noref` | 3d9ba04, extracted core, other blocks schematic | LOCK high for 0 ns |
+| `startup` | 8a47a9e, probes renamed to the new `bgood` port | 33.68 ns settling, release rows met |
+| `flow` | the tree of 6767afb | setup slack 0.086 ns (slow), hold 0.119 ns (fast), 0 violations |
+
+With the earlier logic every 7 us loss without injection raised LOCK after the return, and so did the
+2 us loss, because the window that spans it outlasts the watchdog. The 7 us loss with injection
+raised LOCK 2649 ns after the return, before any fresh window, and the oscillator stops gave the
+freshness failures above. The logic did not change between 3d9ba04 and 48825a5.
+
 ## Core
 
 The oscillator is three cells, all typed out by `circuits/gamil_core.py`:
