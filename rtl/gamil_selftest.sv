@@ -115,8 +115,8 @@ module gamil_selftest #(
   logic watchdog_expired;  // oscillator domain
 
   // A count is fresh when the counter answered this window's gate rise early, with exactly one tag
-  // toggle. A stopped oscillator never answers, and one that restarts in mid-window answers late,
-  // so neither reports a part count.
+  // toggle. A stopped oscillator never answers. One that restarts in mid-window answers late, so its
+  // part count is dropped unless the restart fell within the first ANSWER_CYCLES.
   assign count_fresh = tag_answered != tag_at_start && tag_sync[2] == tag_answered;
   assign read_end = state == READ && timer == 10'(READ_DELAY - 1);
   assign window_start = !test_edge && ((state == WAIT && timer == 10'(START_DELAY - 1)) || read_end);

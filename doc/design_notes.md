@@ -47,7 +47,8 @@ for the bias, and those development decks are not kept in the tree.
   never again until EN was cycled). The `logic` bench found both with `force` on the logic's
   oscillator clock. A count is now fresh only when the tag toggled exactly once, within 32 prescaled
   reference cycles of the gate's rise (`ANSWER_CYCLES`), so a stopped oscillator never answers and
-  one that restarts in mid-window answers late. The oscillator-side watchdog stops with the
+  one that restarts later in the window answers late. A restart within those 32 cycles still gives a
+  count short by up to 32, which the tag cannot tell apart. The oscillator-side watchdog stops with the
   oscillator, so it is this check that drops LOCK, at the first read after the stop.
 - The unread second stage of the osc_div sample was removed.
 
