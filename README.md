@@ -96,6 +96,8 @@ keeps the review of the plan.
 | `circuits/` | one subcircuit a block, the generator of the core, trim and injection cells, and the macro netlist `gamil.spice` with its wire estimates |
 | `layout/` | the Magic script that draws the core and its injection pair, and the script that renders its plot |
 | `rtl/` | the self-test logic |
+| `model/` | the real-number model of the macro for chip simulation, and its lock-range sweep |
+| `flow/` | the OpenROAD flow script, configuration and constraints of the self-test logic |
 | `benches/` | ngspice decks, the search benches in Python, and the shared measurement code |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | measurement and logic tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
@@ -104,7 +106,8 @@ keeps the review of the plan.
 ## Tools
 
 The project needs ngspice with XSPICE and `d_cosim`, Icarus Verilog built with `libvvp`, Python 3 and
-pytest, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line
+pytest, Magic and Netgen, OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD and Yosys, the SKY130
+kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line
 that `signoff run` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that every failing item is in `signoff/pending`.
 
@@ -116,7 +119,10 @@ make check        # the tests alone
 ```
 
 `make lock` runs the whole macro with its logic locking at typical and prints LOCK and the output
-frequency. `make trim CORNER=ss_n40C_1v62` (or any other bench name) runs one bench at one corner.
+frequency. `make model` runs the model bench at typical, and `make flow` takes the self-test logic through the stock OpenROAD flow, and `make logic`
+and `make logic_reset` run its Icarus benches. The `model` bench writes the model's parameter file
+for its corner (`gamil_lo.params` in its run folder), which a chip simulation of `model/gamil_lo.sv`
+reads. `make trim CORNER=ss_n40C_1v62` (or any other bench name) runs one bench at one corner.
 
 CI measured 22 minutes of wall time (156 CPU minutes) for `.ci/run` on a clean clone of commit
 e4d1e02, the first cut. The run of commit c12ecd6, with the extracted core, the 64-instant lock

@@ -44,19 +44,22 @@ ff_85C_1v98 with R and C low).
   point at every corner, followed by the pin drivers.
 - The reference slicer gives `ref_clk` to the logic and the release cell. An amplitude squelch holds
   `ref_clk` low when no reference is present.
-- The self-test logic counts oscillator cycles against 512 prescaled reference cycles. With TEST low,
-  LOCK rises after a window that counts exactly 512. With TEST high the injection is gated off and
-  COUNT gives the free-running frequency, f = COUNT x 390.625 kHz. The test-mode count, DONE and the
-  watchdog are not yet checked by a logic bench, so this sheet does not claim them.
+- The self-test logic counts oscillator cycles against 512 prescaled reference cycles (5.12 us). With
+  TEST low, LOCK rises after a window that counts exactly 512. With TEST high the injection is gated
+  off, COUNT gives the free-running frequency, f = COUNT x 390.625 kHz, and DONE pulses after each
+  window. The resolution is 0.2% at 200 MHz and 0.5% at 78 MHz. The first window starts 32 prescaled
+  cycles after EN or a TEST edge. A lost reference or a stopped oscillator drops LOCK, and LOCK
+  rises again only after a fresh window. The logic is reset by RST_N, by EN low and by bias-good
+  low, so it also starts cleanly when the supply comes up with EN and RST_N high.
 - EN low turns every bias off, parks the self-biased inverter inputs at VDDA with their feedback open,
   and leaves IP, IN, QP and QN high.
 
 ## Use
 
 1. Power up with EN low. Release RST_N.
-2. Choose the TRIM code whose free-running frequency is nearest 200 MHz. The intended production
-   step reads COUNT with TEST high. Until the logic bench checks that path, the code comes from the
-   `trim` bench's law at the part's corner (code 29 at typical).
+2. Choose the TRIM code whose free-running frequency is nearest 200 MHz. With TEST and EN high, read
+   COUNT after DONE for two or three codes around the expected one (code 29 at typical) and keep the
+   code whose count lies nearest 512.
 3. Set TEST low and EN high. The outputs lock within 200 ns of EN, and LOCK rises after the next full
    window.
 
