@@ -27,7 +27,7 @@ HARMONIC_GRID = [step * 0.005 for step in range(-60, 61)]
 CHARACTERISTIC_RMS_DEG = 2.0
 LOCK_EDGE_BISECTIONS = 4
 
-START_VECTORS = session.PINS + ["xlo.run", "xlo.bgood"]
+START_VECTORS = session.PINS + ["xlo.run", "bgood"]
 PARAMETER_FILE = "gamil_lo.params"
 
 
@@ -40,7 +40,7 @@ def start_run(code, reference, phase, amplitude_mv, tag, stop):
     session.run(tag, session.deck("Gamil start in test mode", parameters, control))
     table = session.waveform(f"{tag}.txt", START_VECTORS)
     half = session.vdd() / 2.0
-    bias_good = measure.crossings(table["time"], table["v(xlo.bgood)"], half, "rise", EN_TIME)
+    bias_good = measure.crossings(table["time"], table["v(bgood)"], half, "rise", EN_TIME)
     run = measure.crossings(table["time"], table["v(xlo.run)"], half, "rise", EN_TIME)
     if not bias_good or not run:
         raise measure.MeasureError(f"{tag}: bias-good or release missing")
