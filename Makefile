@@ -1,6 +1,8 @@
 CONFIG := signoff/gamil.toml
 CORNER ?= tt_25C_1v80
 PYTHON ?= /usr/bin/python3
+# a Python with KLayout's module, for the layout plot
+PYTHON_EXE ?= python3
 BENCHES := startup powerdown supply buffer inject iq_phase system system_noref trim trim_major lock_range weak_lock lock_time model logic logic_reset
 CROSSINGS := ff_85C_1v62 ff_85C_1v80_rchigh ss_n40C_1v80_rclow ss_n40C_1v62_rctyp
 CROSSING_BENCHES := startup buffer trim system

@@ -42,7 +42,8 @@ still fails, the last column says so, and the row stands in the pending list of 
      - Core 0.4 and each buffer 0.45 degrees, injection pair at least 40 um2 per device, CML offset
        sigma at most 2 mV, and REF coupling that passes 85% of the 20 mV to the gate.
      - The ``iq_phase`` row, 30 fixed-seed samples at typical, signed (row 13), and the contribution
-       table in the design notes. The 100-sample run is not complete and stands in the pending list.
+       table in the design notes. ``make mismatch100`` on the tree of commit bc535f7 (extracted core)
+       gives 0.375 degree sigma over 100 samples, all locked.
    * - 4
      - With the resistor's temperature coefficient and the MIM edge term, f(32) falls to about 0.75x at
        the high-R, high-C, 85 C crossing, so code 63 stops 4 to 5% short of 200 MHz. Moderate-inversion
@@ -65,14 +66,17 @@ still fails, the last column says so, and the row stands in the pending list of 
        constraint.
      - Minor
      - A 512-cycle window and LOCK on exactly 512; osc_clk constrained at 360 MHz.
-     - The ``system_lock`` row uses the 512-cycle window. The flow's slack rows are not run yet.
+     - The ``system_lock`` row uses the 512-cycle window, and the ``flow`` bench times osc_clk at
+       360 MHz after routing (setup slack 0.086 ns, hold slack 0.119 ns at the slow and fast corners
+       with a 5% derate, CI run of commit bcb3ade).
    * - 7
      - Eight enable instants leave 33 to 66 ns of spread in the slowest lock, and plain bisection toward
        Adler's unstable point never converges.
      - Minor
      - Sixteen instants for each offset sign, then a local search around the slowest down to 1/128 of
        the reference period.
-     - The ``lock_time`` bench. The model comparison is not built yet.
+     - The ``lock_time`` bench, and the ``model`` bench, which compares the model with the
+       transistors at the same 16 instants for each sign (row 35).
    * - 8
      - The buffers' input capacitance moves the frequency by 2 to 6%, and the trim and lock benches left
        it out.

@@ -37,24 +37,25 @@ logic is SystemVerilog.
 | iq_phase | at most 1 deg | 0.3931 sigma (30 of 30 samples) | n/a | n/a | met |
 | supply_current | at most 3 mA | 2.911 | n/a | n/a | met |
 | powerdown_current | at most 2 uA | 0.002059 | 0.001477 | 0.03149 | met |
-| model_lock_time | at most 20 % | - | n/a | n/a | open, in the pending list |
+| model_lock_time | at most 20 % | 16.79 | n/a | n/a | met |
 | trim_down | at least 25 % | 27.84 | 24.72 | 30.22 | open, in the pending list |
 | trim_up | at least 25 % | 27.66 | 24.27 | 30.77 | open, in the pending list |
 | trim_step | at most 1 % | 0.9139 | 0.8187 | 1.018 | open, in the pending list |
 | system_lock | at least 1 | 1 | n/a | n/a | met |
-| system_frequency | at most 50 ppm | 0.07752 | 0.04121 | 0.08076 | met |
+| system_frequency | at most 50 ppm | 0.07336 | 0.001534 | 0.01475 | met |
 | startup | at most 50 ns | 33.68 | 42.41 | 27.72 | met |
 | lock_range_stretch | at least 5 % | 4.5 | 5.25 | 3.75 | stretch row, gates nothing |
 | weak_lock | at least 1 % | 1.25 | 1.25 | 0.75 | stretch row, gates nothing |
-| logic_bench | at most 0 | - | n/a | n/a | open, in the pending list |
-| logic_checks | at least 1 | - | n/a | n/a | open, in the pending list |
-| logic_reset | at most 0 | - | n/a | n/a | open, in the pending list |
-| flow_setup | at least 0 ns | - | n/a | n/a | open, in the pending list |
-| flow_hold | at least 0 ns | - | n/a | n/a | open, in the pending list |
-| flow_corners | at least 2 | - | n/a | n/a | open, in the pending list |
-| flow_derate | at least 5 % | - | n/a | n/a | open, in the pending list |
-| flow_violations | at most 0 | - | n/a | n/a | open, in the pending list |
+| logic_bench | at most 0 | 0 | n/a | n/a | met |
+| logic_checks | at least 1 | 188 | n/a | n/a | met |
+| logic_reset | at most 0 | 0 | n/a | n/a | met |
+| flow_setup | at least 0 ns | 0.0859 | n/a | n/a | met |
+| flow_hold | at least 0 ns | 0.1191 | n/a | n/a | met |
+| flow_corners | at least 2 | 2 | n/a | n/a | met |
+| flow_derate | at least 5 % | 5 | n/a | n/a | met |
+| flow_violations | at most 0 | 0 | n/a | n/a | met |
 | no_reference_lock | at most 0 ns | 0 | 0 | 0 | met |
+| ref_coupling | at least 75 % | 85.63 | 86.67 | 83.16 | met |
 | buffer_margin | at least 150 mV | 307.3 | 252.1 | 248.5 | met |
 | buffer_edges | at least 15 edges | 20 | 16 | 26 | met |
 | start_repeat | at most 1 ns | 0.01406 | 0.01096 | 0.0262 | met |
@@ -67,7 +68,7 @@ logic is SystemVerilog.
 | release_timer | at least 20 ns | 30.46 | 40 | 24.14 | met |
 | startup_mismatch | at most 50 ns | n/a | 48.89 (worst of 30 of 30 samples) | 29.85 (worst of 30 of 30 samples) | met |
 
-Figures from the CI run of commit c12ecd6 on 2026-12-25 (.ci/run on a clean clone, SIGNOFF OPEN: every failing row is in the pending list), with the core simulated from its extracted layout and the other blocks from their schematics. 'n/a' marks a corner that the row does not specify, 'no value' a run that printed no figure, and a dash a row whose bench is not built yet.
+Figures from the CI run of commit bcb3ade on 2026-12-25 (.ci/run on a clean clone, SIGNOFF OPEN: every failing row is in the pending list), with the core simulated from its extracted layout and the other blocks from their schematics. 'n/a' marks a corner that the row does not specify, 'no value' a run that printed no figure, and a dash a row whose bench is not built yet.
 <!-- end of results -->
 
 The datasheet, `doc/datasheet.md`, covers operation, use and the main curves. The design notes,
@@ -107,7 +108,8 @@ keeps the review of the plan.
 
 The project needs ngspice with XSPICE and `d_cosim`, Icarus Verilog built with `libvvp`, Python 3 and
 pytest, Magic and Netgen, OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD and Yosys, the SKY130
-kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line
+kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command; `make plots` also needs
+matplotlib (`apt-get install python3-matplotlib`) and KLayout's Python module. The last line
 that `signoff run` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that every failing item is in `signoff/pending`.
 
@@ -125,6 +127,6 @@ for its corner (`gamil_lo.params` in its run folder), which a chip simulation of
 reads. `make trim CORNER=ss_n40C_1v62` (or any other bench name) runs one bench at one corner.
 
 CI measured 22 minutes of wall time (156 CPU minutes) for `.ci/run` on a clean clone of commit
-e4d1e02, the first cut. The run of commit c12ecd6, with the extracted core, the 64-instant lock
-sweep at every corner and the start-up rows under mismatch, took 65 minutes on 8 cores, against the
-30 minutes aimed for. That stands in the pending list.
+e4d1e02, the first cut. The run of commit bcb3ade, with the extracted core, the 64-instant lock
+sweep at every corner, the start-up rows under mismatch, the model bench and the logic's benches and
+flow, took 79 minutes on 8 cores, against the 30 minutes aimed for. That stands in the pending list.

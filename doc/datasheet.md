@@ -65,34 +65,61 @@ ff_85C_1v98 with R and C low).
 
 ## Performance
 
-Figures from the CI run of commit c12ecd6 on 2026-12-25 (`.ci/run` on a clean clone), with the core
-simulated from its extracted layout and the other blocks from their schematics, both buffers loaded
-by 50 fF on each output and the reference at -30 dBm behind 50 ohm. Rows marked open stand in the
-pending list of the sign-off configuration.
+Figures from the CI run of commit bcb3ade on 2026-12-25 (`.ci/run` on a clean clone, 79 minutes on
+8 cores), with the core simulated from its extracted layout and the other blocks from their
+schematics, both buffers loaded by 50 fF on each output and the reference at -30 dBm behind 50 ohm.
+The source column says where each figure comes from. Rows marked open stand in the pending list of
+the sign-off configuration.
 
-| parameter | limit | tt_25C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | bench |
-|---|---|---|---|---|---|
-| free-running frequency at code 32 | | 205.3 MHz | 162.4 MHz | 261.6 MHz | `trim` |
-| trim code nearest 200 MHz | | 29 | 61 | 7 | `lock_time` |
-| trim range below code 32 | at least 25% | 27.84% | 24.72% (open) | 30.22% | `trim` |
-| trim range above code 32 | at least 25% | 27.66% | 24.27% (open) | 30.77% | `trim` |
-| largest trim step | at most 1% | 0.914% | 0.819% | 1.018% (open) | `trim` |
-| lock range at -30 dBm, smaller side | at least 3% | 4.5% | 5.25% | 3.75% | `lock_range` |
-| lock range at -40 dBm, smaller side (stretch) | at least 1% | 1.25% | 1.25% | 0.75% | `weak_lock` |
-| lock time, EN to within 5 degrees, worst over the sweep | at most 200 ns | 107.0 ns | 159.5 ns | 119.4 ns | `lock_time` |
-| bias settled after EN, an EN pulse or a supply ramp | at most 50 ns | 33.7 ns | 42.4 ns | 27.7 ns | `startup` |
-| EN to release of the core | | 35.1 ns | 48.6 ns | 27.1 ns | `startup` |
-| frequency error, locked, with the self-test logic | at most 50 ppm | 0.078 ppm | 0.041 ppm | 0.081 ppm | `system` |
-| LOCK raised | raised | yes | | | `system` |
-| VDDA current, locked | at most 3 mA | 2.911 mA | | | `supply` |
-| VDDA current, EN low | at most 2 uA | 0.0021 uA | 0.0015 uA | 0.031 uA | `powerdown` |
-| self-biased inverter input beyond its trip point | at least 150 mV | 307 mV | 252 mV | 248 mV | `buffer` |
-| I/Q phase error, signed, 30 mismatch samples, code 29 | at most 1 degree sigma | 0.393 degree sigma, all 30 locked | | | `iq_phase` |
+| parameter | limit | tt_25C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | bench | source |
+|---|---|---|---|---|---|---|
+| free-running frequency at code 32 | | 205.3 MHz | 162.4 MHz | 261.6 MHz | `trim` | extracted core |
+| trim code nearest 200 MHz | | 29 | 61 | 7 | `lock_time` | extracted core |
+| trim range below code 32 | at least 25% | 27.84% | 24.72% (open) | 30.22% | `trim` | extracted core |
+| trim range above code 32 | at least 25% | 27.66% | 24.27% (open) | 30.77% | `trim` | extracted core |
+| largest trim step | at most 1% | 0.914% | 0.819% | 1.018% (open) | `trim` | extracted core |
+| largest step at a segment switch, 30 mismatch samples | at most 1% | 1.011% worst (open) | | | `trim_major` | extracted core |
+| lock range at -30 dBm, smaller side | at least 3% | 4.5% | 5.25% | 3.75% | `lock_range` | extracted core |
+| lock range at -30 dBm, smaller side (stretch) | at least 5% | 4.5% (missed) | 5.25% | 3.75% (missed) | `lock_range` | extracted core |
+| lock range at -40 dBm, smaller side (stretch) | at least 1% | 1.25% | 1.25% | 0.75% (missed) | `weak_lock` | extracted core |
+| REF drive across the injection gates, share of the source EMF | at least 75% | 85.6% | 86.7% | 83.2% | `inject` | extracted core |
+| lock time, EN to within 5 degrees, worst over the sweep | at most 200 ns | 107.0 ns | 159.5 ns | 119.4 ns | `lock_time` | extracted core |
+| bias settled after EN, an EN pulse or a supply ramp | at most 50 ns | 33.7 ns | 42.4 ns | 27.7 ns | `startup` | extracted core |
+| bias settled, 30 mismatch samples, worst | at most 50 ns | | 48.9 ns | 29.9 ns | `startup_mismatch` | extracted core |
+| EN to release of the core | | 35.1 ns | 48.6 ns | 27.1 ns | `startup` | extracted core |
+| frequency error, locked, with the self-test logic | at most 50 ppm | 0.073 ppm | 0.0015 ppm | 0.015 ppm | `system` | extracted core, co-simulated RTL |
+| LOCK raised | raised | yes | | | `system` | extracted core, co-simulated RTL |
+| time LOCK is high with REF undriven | 0 ns | 0 ns | 0 ns | 0 ns | `system_noref` | extracted core, co-simulated RTL |
+| VDDA current, locked | at most 3 mA | 2.911 mA | | | `supply` | extracted core |
+| VDDA current, EN low | at most 2 uA | 0.0021 uA | 0.0015 uA | 0.031 uA | `powerdown` | extracted core |
+| self-biased inverter input beyond its trip point | at least 150 mV | 307 mV | 252 mV | 248 mV | `buffer` | extracted core |
+| I/Q phase error, signed, 30 mismatch samples, code 29 | at most 1 degree sigma | 0.393 degree sigma, all 30 locked | | | `iq_phase` | extracted core |
+| model lock time against the transistors, 2% offset, worst of 32 instants | at most 20% | 16.8% | | | `model` | model against extracted core |
+| self-test logic bench, failures of 188 checks | 0 | 0 | | | `logic` | model with RTL, Icarus |
+| unknown output bits after reset | 0 | 0 | | | `logic_reset` | RTL, Icarus |
+| self-test logic routed, worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.086 ns, 0.119 ns, 0 violations | | | `flow` | OpenROAD, `sky130_fd_sc_hd` |
 
-The lock time meets its limit at every corner, but the time from release to lock grew with the
-longer trim DAC unit, whose gate line is still settling when the core is released. The largest trim
-step at ff_85C_1v98 (1.018%) and the trim ranges at ss_n40C_1v62 (24.72% and 24.27%) miss their limits. These cases are open
-in the design notes.
+Each transistor bench runs the whole macro, with the core from its extracted layout and the other
+blocks from their schematics, mismatch samples included.
+
+### Rows not met
+
+- **Trim range at ss_n40C_1v62**: 24.72% below and 24.27% above code 32, against 25%. The fixed part
+  of each DAC sets the range and the step at once, and its ratio to the LSB is the same at every
+  corner, so no fixed part meets both the range at ss and the step at ff. Open, with its attempts in
+  the design notes.
+- **Largest trim step at ff_85C_1v98**: 1.018% against 1%, the other side of the same trade-off.
+- **Trim step under mismatch**: 2 of 30 samples exceed 1% where a thermometer segment switches in,
+  worst 1.011%.
+- **Lock range stretch rows**: 3.75% at ff_85C_1v98 and 4.5% at typical against the 5% stretch at
+  -30 dBm, and 0.75% at ff_85C_1v98 against 1% at -40 dBm. Stretch rows gate nothing.
+- **Lock time aim of 100 ns**: the 200 ns limit is met with 107.0, 159.5 and 119.4 ns, but not the
+  100 ns that the design aimed at. The trim DAC's gate line is still settling when the core is
+  released, so the LO starts up to 19% off frequency.
+- **Supply ramp at the ss_n40C_1v62 crossing with typical R and C**: bias settles 81.3 ns after a
+  1 us supply ramp (`make crossings`, tree of commit ae1a8a3, extracted core), against 50 ns; at the
+  three sign-off corners the `startup` row is met. The same crossing run gives a trim range above
+  code 32 of 24.71%.
 
 ## Model
 
@@ -111,14 +138,14 @@ the simulation.
 
 The `model` bench compares the model's lock time with the transistors' at 16 enable instants for
 each sign of the 2% offset, at tt_25C_1v80. The largest difference is 16.8% against a limit of 20%
-(`signoff sim` of the `model` bench on commit fb2847f, extracted core). The model's lock range is
+(CI run of commit bcb3ade, model against the extracted core). The model's lock range is
 proportional to the REF amplitude, which reads higher than the transistors at -40 dBm (see the lock
 range plot).
 
 ## Curves
 
 Every plot but the last is drawn by `doc/plots.py` (`make plots`) from the run folders of the CI run
-of commit 1698028, with the core simulated from its extracted layout and the other blocks from their
+of commit bcb3ade, with the core simulated from its extracted layout and the other blocks from their
 schematics. The lock-range plot adds a sweep of the real-number model by `model/lock_range.py`, and the
 layout plot is drawn by `layout/render.py` from the drawn core.
 

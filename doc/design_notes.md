@@ -1061,8 +1061,8 @@ Sample 6 ran at 197.2 MHz in the first run and at 199.968 MHz (160 ppm, against 
 in the second, and sample 27 at 199.980 MHz in the first, so four and three of the 30 samples give
 no figure. They are a matter of the core's frequency spread and lock range, not of the buffers.
 
-The 100-sample run of the row has not been run to completion. Its samples carry the same seeds, so
-its first 30 are those above.
+The 100-sample run of the row was not complete at this point; its result with the later circuit is
+at the end of this section. Its samples carry the same seeds, so its first 30 are the row's.
 
 The per-sigma errors of the core groups and of the CML pair and loads were taken with the first
 buffer (the CML stage is unchanged), the rest with the buffer as committed. The input coupling
@@ -1359,6 +1359,14 @@ came last, ran its three 5.9 us corners alone for the last 20 minutes on three o
 Its row now comes first among the project's own rows, so the short mismatch runs fill the end. The
 CI run of commit c12ecd6, the first with that order and the same circuits, took 65 minutes, of which
 54 minutes for the `spec` check of the macro.
+
+The CI run of commit bcb3ade took 79 minutes, of which 68 for the `spec` check of the macro, 4 for
+its faults and 7 for the drawn core's configuration. It adds the `model` bench (14 minutes at
+typical, about 31 CPU minutes), the three `inject` runs, and the Icarus and OpenROAD benches of the
+logic (under 3 minutes each). `signoff` starts the benches of the locked rows before the project's
+own, so `system_noref` now started only at 44 minutes, and its run at ff_85C_1v98 (50 to 66 minutes)
+and the mismatch samples ended the check. The run folders' times give the start of each bench; the
+CPU total above is an estimate from the wall time and the machine's load, not a measurement.
 
 The row stays open. Reaching 30 minutes means fewer or shorter runs than the specification's rows
 call for (64 enable instants for each offset sign at three corners, one 5.9 us co-simulation for each
