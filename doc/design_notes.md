@@ -1365,8 +1365,9 @@ its faults and 7 for the drawn core's configuration. It adds the `model` bench (
 typical, about 31 CPU minutes), the three `inject` runs, and the Icarus and OpenROAD benches of the
 logic (under 3 minutes each). `signoff` starts the benches of the locked rows before the project's
 own, so `system_noref` now started only at 44 minutes, and its run at ff_85C_1v98 (50 to 66 minutes)
-and the mismatch samples ended the check. The run folders' times give the start of each bench; the
-CPU total above is an estimate from the wall time and the machine's load, not a measurement.
+and the mismatch samples ended the check. The run folders' times give the start of each bench. With
+these benches the specification costs roughly 450 to 500 CPU minutes, an estimate from the wall time
+and the machine's load (a load average of 8 to 17 in the samples taken during the check), not a measurement.
 
 The row stays open. Reaching 30 minutes means fewer or shorter runs than the specification's rows
 call for (64 enable instants for each offset sign at three corners, one 5.9 us co-simulation for each
