@@ -208,22 +208,29 @@ def lock_transient(run, source):
 # I/Q PHASE
 
 def iq_histogram(run, source):
-    folders = sorted(glob.glob(os.path.join(run, "iq_phase", "tt_25C_1v80_sample_*")))
-    if not folders:
-        fail(f"no iq_phase samples in {run}")
-    errors = [figures(read_text(os.path.join(folder, "post.log")).splitlines(), ["error_deg"])["error_deg"]
-              for folder in folders]
-    sigma = statistics.stdev(errors)
-    mean = statistics.mean(errors)
-
-    figure, axes = plot.subplots(figsize=SIZE)
-    quarters = max(8, math.ceil(4.0 * max(abs(error) for error in errors)))
-    axes.hist(errors, bins=[edge / 4.0 for edge in range(-quarters, quarters + 1)], edgecolor="white")
-    axes.axvline(0, color="grey", linewidth=0.8)
-    axes.text(0.02, 0.95, f"{len(errors)} samples\nmean {mean:+.3f} degrees\nsigma {sigma:.3f} degrees",
-              transform=axes.transAxes, va="top", fontsize=8)
-    finish(figure, axes, ("I/Q phase error, signed (degrees)", "samples"),
-           f"I/Q phase error, mismatch samples at tt_25C_1v80, code 29,\n{source}", "iq_histogram.png",
+    figure, panels = plot.subplots(len(CORNERS), 1, figsize=(6, 6), sharex=True)
+    samples = {}
+    for corner in CORNERS:
+        folders = sorted(glob.glob(os.path.join(run, "iq_phase", f"{corner}_sample_*")))
+        if not folders:
+            fail(f"no iq_phase samples at {corner} in {run}")
+        samples[corner] = [figures(read_text(os.path.join(folder, "command.log")).splitlines(),
+                                   ["code", "error_deg"]) for folder in folders]
+    widest = max(abs(found["error_deg"]) for corner in CORNERS for found in samples[corner])
+    quarters = max(8, math.ceil(4.0 * widest))
+    for axes, corner in zip(panels, CORNERS):
+        errors = [found["error_deg"] for found in samples[corner]]
+        codes = sorted({int(found["code"]) for found in samples[corner]})
+        axes.hist(errors, bins=[edge / 4.0 for edge in range(-quarters, quarters + 1)], edgecolor="white",
+                  color=COLOURS[corner])
+        axes.axvline(0, color="grey", linewidth=0.8)
+        axes.text(0.98, 0.92, f"{corner}, code {', '.join(str(code) for code in codes)}\n"
+                  f"{len(errors)} samples, mean {statistics.mean(errors):+.3f}, "
+                  f"sigma {statistics.stdev(errors):.3f} degrees", transform=axes.transAxes, va="top", ha="right",
+                  fontsize=8)
+        axes.set_ylabel("samples")
+    panels[0].set_title(f"I/Q phase error, mismatch samples at each corner's code,\n{source}", fontsize=10)
+    finish(figure, panels[-1], ("I/Q phase error, signed (degrees)", "samples"), None, "iq_histogram.png",
            legend=False)
 
 

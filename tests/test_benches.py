@@ -1,8 +1,11 @@
 import math
+import os
+import subprocess
+import sys
 
 import pytest
 
-from posts import figure, run_post
+from posts import BENCHES, figure, run_post
 
 
 def write_outputs(folder, lag_p, lag_n, frequency=200e6, stop=450e-9, step=10e-12):
@@ -43,3 +46,12 @@ def test_iq_phase_fails_an_unlocked_sample(tmp_path):
 def test_iq_phase_fails_without_its_waveform(tmp_path):
     result = run_iq_phase(tmp_path)
     assert result.returncode != 0
+
+
+def test_iq_phase_fails_at_a_corner_without_a_code(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", SIGNOFF_CORNER="tt_0C_1v80")
+    result = subprocess.run([sys.executable, os.path.join(BENCHES, "iq_phase.py"), "--simulate"], env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no trim code" in result.stderr
+    assert not list(tmp_path.iterdir())
