@@ -7,8 +7,8 @@ Gamil buffer margin at the self-biased inverters, whole macro locked at code 32
 * Same devices as each self-biased inverter in gamil_buf, on its own supply so it draws nothing from the macro.
 vreplica_supply replica_supply 0 {vdd}
 vreplica replica_in 0 0
-xreplica_n replica_out replica_in 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xreplica_p replica_out replica_in replica_supply replica_supply sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xreplica_n replica_out replica_in 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreplica_p replica_out replica_in replica_supply replica_supply sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 .control
 set num_threads=1

@@ -8,8 +8,8 @@ set num_threads=1
 save i(vsupply) ip
 save @m.xlo.xbufi.xsb_pn.msky130_fd_pr__nfet_01v8[id] @m.xlo.xbufi.xsb_nn.msky130_fd_pr__nfet_01v8[id]
 save @m.xlo.xbufq.xsb_pn.msky130_fd_pr__nfet_01v8[id] @m.xlo.xbufq.xsb_nn.msky130_fd_pr__nfet_01v8[id]
-save @m.xlo.xbufi.xsb_pp.msky130_fd_pr__pfet_01v8[id] @m.xlo.xbufi.xsb_np.msky130_fd_pr__pfet_01v8[id]
-save @m.xlo.xbufq.xsb_pp.msky130_fd_pr__pfet_01v8[id] @m.xlo.xbufq.xsb_np.msky130_fd_pr__pfet_01v8[id]
+save @m.xlo.xbufi.xsb_pp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xlo.xbufi.xsb_np.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xlo.xbufq.xsb_pp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xlo.xbufq.xsb_np.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 10p 500n 0 50p
 meas tran supply_avg avg i(vsupply) from=350n to=500n
 let idd_ma = -supply_avg*1e3
@@ -24,10 +24,10 @@ let sink_ip = @m.xlo.xbufi.xsb_pn.msky130_fd_pr__nfet_01v8[id]
 let sink_in = @m.xlo.xbufi.xsb_nn.msky130_fd_pr__nfet_01v8[id]
 let sink_qp = @m.xlo.xbufq.xsb_pn.msky130_fd_pr__nfet_01v8[id]
 let sink_qn = @m.xlo.xbufq.xsb_nn.msky130_fd_pr__nfet_01v8[id]
-let source_ip = @m.xlo.xbufi.xsb_pp.msky130_fd_pr__pfet_01v8[id]
-let source_in = @m.xlo.xbufi.xsb_np.msky130_fd_pr__pfet_01v8[id]
-let source_qp = @m.xlo.xbufq.xsb_pp.msky130_fd_pr__pfet_01v8[id]
-let source_qn = @m.xlo.xbufq.xsb_np.msky130_fd_pr__pfet_01v8[id]
+let source_ip = @m.xlo.xbufi.xsb_pp.msky130_fd_pr__pfet_01v8_lvt[id]
+let source_in = @m.xlo.xbufi.xsb_np.msky130_fd_pr__pfet_01v8_lvt[id]
+let source_qp = @m.xlo.xbufq.xsb_pp.msky130_fd_pr__pfet_01v8_lvt[id]
+let source_qn = @m.xlo.xbufq.xsb_np.msky130_fd_pr__pfet_01v8_lvt[id]
 let inverters = sink_ip + sink_in + sink_qp + sink_qn
 let sources = source_ip + source_in + source_qp + source_qn
 let crowbar = (sink_ip + source_ip - abs(sink_ip - source_ip) + sink_in + source_in - abs(sink_in - source_in) + sink_qp + source_qp - abs(sink_qp - source_qp) + sink_qn + source_qn - abs(sink_qn - source_qn))/2

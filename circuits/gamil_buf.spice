@@ -26,41 +26,44 @@ xload_p VDDA cml_p VSSA sky130_fd_pr__res_high_po w=1.41 l=28 ; 6.65 kOhm
 xload_n VDDA cml_n VSSA sky130_fd_pr__res_high_po w=1.41 l=28 ; 6.65 kOhm
 
 * OUTPUT COUPLING
-xcs_p cml_p sb_in_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 390 fF, about four times the inverter input
-xcs_n cml_n sb_in_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 390 fF, about four times the inverter input
+xcs_p cml_p sb_in_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 390 fF, about three times the inverter input
+xcs_n cml_n sb_in_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 390 fF, about three times the inverter input
 
 * SELF-BIASED INVERTERS
 * The feedback resistor holds each input at its own inverter's trip point, so the CML swing only has
-* to clear that point. At ss, -40 C and 1.62 V both devices are in weak inversion over the whole input
-* swing, and the output moves only by the charge that the swing peaks deliver. The devices are
-* therefore short and folded, and the resistor is 77 kOhm, which halves both its load on sb_out and
-* its share of the inverter current.
+* to clear that point. At ss, -40 C and 1.62 V the two regular thresholds add up to nearly VDDA, so an
+* inverter of regular devices sits in deep weak inversion at its trip point and its output swings
+* part of the rail on slow edges. The drivers then switch at instants set by their own offsets. The
+* low-threshold PMOS keeps the inverter in moderate inversion there, and sb_out swings nearly rail to
+* rail at every corner. The NMOS stays a regular device, whose matching is better for its area. With
+* these ratios the trip point stays near mid-supply at every corner.
 * EN low opens the feedback at the output end, where the transmission gate always sees a rail, and
 * parks the input at VDDA. The CML drains fall when the tail turns on, which pushes the input from
 * VDDA towards the trip point rather than away from it. The gate is wide because the PMOS carries the
 * feedback current while the output is high and the NMOS while it is low.
-xsb_pn sb_out_p sb_in_p VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; 2 um2, its offset moves the pin duty cycle
-xsb_pp sb_out_p sb_in_p VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; conducts through the whole cycle
-xrf_p sb_in_p fb_p VSSA sky130_fd_pr__res_high_po w=0.69 l=161 ; 77 kOhm
+xsb_pn sb_out_p sb_in_p VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3 um2, its offset moves the pin edge most
+xsb_pp sb_out_p sb_in_p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 12 um2 against the low-threshold mismatch
+xrf_p sb_in_p fb_p VSSA sky130_fd_pr__res_high_po w=0.69 l=161 ; 77 kOhm, light load on sb_out
 xfbn_p fb_p EN sb_out_p VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, see above
 xfbp_p fb_p en_b sb_out_p VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide, long for low leakage when open
 xpre_p sb_in_p EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, its leakage must not shift the input
 
-xsb_nn sb_out_n sb_in_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; same as the p side
-xsb_np sb_out_n sb_in_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; same as the p side
+xsb_nn sb_out_n sb_in_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as the p side
+xsb_np sb_out_n sb_in_n VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; same as the p side
 xrf_n sb_in_n fb_n VSSA sky130_fd_pr__res_high_po w=0.69 l=161 ; same as the p side
 xfbn_n fb_n EN sb_out_n VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the p side
 xfbp_n fb_n en_b sb_out_n VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as the p side
 xpre_n sb_in_n EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same as the p side
 
 * OUTPUT DRIVERS
-* The feedback holds the mean of sb_out at the self-biased trip point, and at ss its swing is only a
-* few hundred mV either side, so the driver must trip close above that point and load sb_out lightly.
-* Equal widths trip about 100 mV above it at ss.
-xdrv_pn outp sb_out_p VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10-90% pin edge near 0.4 ns at typical, set by sb_out
-xdrv_pp outp sb_out_p VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; on while EN is low, so 0.15 um is fine
+* A pin rises while the driver PMOS turns on as sb_out falls, so the PMOS offset over its overdrive at
+* that moment sets the timing error of the rising edge. The low-threshold PMOS has more overdrive at
+* ss than a regular one, and with a regular NMOS it trips near mid-supply at every corner, which
+* keeps the pin duty cycle near 50%.
+xdrv_pn outp sb_out_p VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; falling pin edge
+xdrv_pp outp sb_out_p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.5 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36 ; 2.8 um2 against its offset, on while EN is low
 xdrv_nn outn sb_out_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the outp driver
-xdrv_np outn sb_out_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the outp driver
+xdrv_np outn sb_out_n VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.5 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36 ; same as the outp driver
 
 * CLOCK TAP
 xclk_n clk outn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small load on outn, drives a few logic inputs

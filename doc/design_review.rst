@@ -41,8 +41,8 @@ still fails, the last column says so, and the row stands in the pending list of 
      - Serious
      - Core 0.4 and each buffer 0.45 degrees, injection pair at least 40 um2 per device, CML offset
        sigma at most 2 mV, and REF coupling that passes 85% of the 20 mV to the gate.
-     - The ``iq_phase`` row, 30 fixed-seed samples at typical, signed (row 13), and the contribution
-       table in the design notes. ``make mismatch100`` on the tree of commit bc535f7 (extracted core)
+     - The ``iq_phase`` row, 30 fixed-seed samples at every corner, signed (row 13), and the
+       contribution table in the design notes. ``make mismatch100`` on the tree of commit bc535f7 (extracted core)
        gives 0.375 degree sigma over 100 samples, all locked.
    * - 4
      - With the resistor's temperature coefficient and the MIM edge term, f(32) falls to about 0.75x at
@@ -265,8 +265,8 @@ still fails, the last column says so, and the row stands in the pending list of 
      - ``iq_phase`` named code 25 after the DAC and buffer changes moved the code nearest 200 MHz at
        typical to 29, and 6 of 30 samples did not lock.
      - Serious
-     - The deck runs code 29, and its comment says that the code follows the core.
-     - ``iq_phase`` (30 samples at typical): a sample that is not locked fails.
+     - The bench runs each corner at its own code nearest 200 MHz, from a table that follows the core.
+     - ``iq_phase`` (30 samples at every corner): a sample that is not locked fails.
    * - 34
      - At ss_n40C_1v62_rctyp the bias loop does not start during a 1 us supply ramp with EN high. The
        kick node sits near the kick device's threshold, and the bias settles 81.3 ns after the ramp
@@ -292,3 +292,9 @@ still fails, the last column says so, and the row stands in the pending list of 
      - The ``inject`` bench reads the 400 MHz drive across the injection gates (85.6%, 83.2% and
        86.7% at tt, ff and ss), and the planted fault with 7 um plates reads 39 to 51%.
      - ``ref_coupling`` at every corner, and its planted fault.
+   * - 37
+     - At ss_n40C_1v62 the self-biased inverters sit in weak inversion, so driver offsets set the pin
+       edges and the I/Q sigma reaches 3.02 degrees.
+     - Serious
+     - Low-threshold PMOS in the self-biased inverters and drivers.
+     - ``iq_phase``, 30 samples at every corner.

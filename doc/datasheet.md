@@ -41,7 +41,8 @@ ff_85C_1v98 with R and C low).
   by RL and C. Each DAC has a fixed part of 98 LSB units, three binary bits and seven thermometer
   segments of eight units. Code 32 is untrimmed.
 - Each output buffer is a CML pair AC-coupled into self-biased inverters, which sit at their own trip
-  point at every corner, followed by the pin drivers.
+  point at every corner, followed by the pin drivers. The inverters and drivers use a low-threshold
+  PMOS, so they switch rail to rail with a duty cycle near 50% down to ss, -40 C and 1.62 V.
 - The reference slicer gives `ref_clk` to the logic and the release cell. An amplitude squelch holds
   `ref_clk` low when no reference is present.
 - The self-test logic counts oscillator cycles against 512 prescaled reference cycles (5.12 us). With

@@ -801,7 +801,9 @@ Each buffer is a CML pair whose outputs are AC-coupled (390 fF) into self-biased
 side. A `res_high_po` feedback resistor (77 kOhm, in series with a transmission gate) from each
 inverter's output to its input holds the input near that inverter's own trip point at every corner,
 so the CML swing only has to clear that point. A second inverter drives the 50 fF pin, and `clk` is
-a third, small inverter on `outn`. The input coupling (250 fF, 14.7 kOhm to vcml) is the same as in
+a third, small inverter on `outn`. The self-biased inverters and the pin drivers pair a regular NMOS
+with a low-threshold PMOS (`pfet_01v8_lvt`), so they stay out of deep weak inversion at
+ss_n40C_1v62. The input coupling (250 fF, 14.7 kOhm to vcml) is the same as in
 the first cut, and the pair keeps its 7 um2 of gate area, so the core sees about the same load.
 
 | device | size (um) | reason |
@@ -809,10 +811,11 @@ the first cut, and the pair keeps its 7 um2 of gate area, so the core sees about
 | CML pair | 28/0.25, nf=2 | same gate area and offset as 14/0.5, more gain at ss, -40 C |
 | CML loads | `res_high_po` 1.41/28, 6.65 kOhm | keeps the pair out of triode at ff, 85 C, 1.62 V |
 | CML tail | 21 units of 2/1, 210 uA at tt | unchanged |
-| self-biased NMOS | 4/0.5, nf=2 | 2 um2 for I/Q matching |
-| self-biased PMOS | 16/0.5, nf=2 | four times the NMOS |
+| self-biased NMOS | 3/1 | 3 um2 for I/Q matching |
+| self-biased PMOS | `pfet_01v8_lvt` 8/1.5, nf=2 | drive at ss, trip point near mid-supply, 12 um2 against its larger mismatch |
 | feedback | `res_high_po` 0.69/161 (77 kOhm), gate 2/0.5 and 4/0.5 | light load on the inverter output |
-| driver | NMOS 2/0.15, PMOS 2/0.15 | trip point close above the self-biased one, light load |
+| driver NMOS | 2/0.15 | falling pin edge |
+| driver PMOS | `pfet_01v8_lvt` 5.6/0.5, nf=2 | overdrive at ss for the rising pin edge, 2.8 um2 against its offset |
 
 | state | self-biased inputs | pins IP, IN, QP, QN | osc_clk |
 |---|---|---|---|
@@ -835,11 +838,12 @@ because no DC current flows in the feedback resistor. The driver (2/0.15 and 4/0
 margin row cannot see this, because it is measured at the inverter input, so the `buffer_edges` row
 now counts the pin edges as well.
 
-The fix raises all three terms. The L=0.25 pair gives more CML swing at ss, where the pair is not
-fully switched. The shorter, folded inverter devices and the 77 kOhm resistor put less load on the
-inverter output, so the same charge moves it further. The equal-width driver trips at 0.717 V at ss,
-about 100 mV above the new trip point (0.618 V), and it loads the inverter output with 4 um of
-L=0.15 um gate instead of 6 um. The smaller CML loads cost some of the swing at ss, but they keep the
+That fix raised all three terms. The L=0.25 pair gave more CML swing at ss, where the pair is not
+fully switched. Shorter, folded inverter devices (4/0.5 and 16/0.5) and the 77 kOhm resistor put less
+load on the inverter output, so the same charge moved it further. An equal-width driver (2/0.15)
+tripped at 0.717 V at ss, about 100 mV above the inverter's trip point (0.618 V). The pins then
+toggled, but the inverters stayed in weak inversion, which later set the I/Q error at ss (see
+Failures). The smaller CML loads cost some of the swing at ss, but they keep the
 pair out of triode at ff_85C_1v62 (see Failures).
 
 ### Results
@@ -853,35 +857,34 @@ corner, the three sign-off corners from `signoff/gamil.toml` and the crossings f
 
 | corner | margin (mV) | trip point (V) | edges_min in 100 ns |
 |---|---|---|---|
-| tt_25C_1v80 | 301.1 | 0.736 | 20 |
-| ss_n40C_1v62 | 249.7 | 0.618 | 16 |
-| ff_85C_1v98 | 244.7 | 0.866 | 26 |
-| ff_85C_1v62 (crossing) | 180.9 | 0.684 | 26 |
-| ff_85C_1v80_rchigh (crossing) | 315.0 | 0.773 | 17 |
-| ss_n40C_1v80_rclow (crossing) | 283.3 | 0.700 | 26 |
-| ss_n40C_1v62_rctyp (crossing) | 275.2 | 0.618 | 20 |
+| tt_25C_1v80 | 370.7 | 0.871 | 20 |
+| ss_n40C_1v62 | 223.2 | 0.763 | 16 |
+| ff_85C_1v98 | 319.9 | 0.987 | 26 |
+| ff_85C_1v62 (crossing) | 213.4 | 0.835 | 25 |
+| ff_85C_1v80_rchigh (crossing) | 368.5 | 0.909 | 17 |
+| ss_n40C_1v80_rclow (crossing) | 309.9 | 0.834 | 26 |
+| ss_n40C_1v62_rctyp (crossing) | 245.3 | 0.763 | 20 |
 
-Every pin swings from rail to rail, within 10 mV, at every corner and crossing in the table. The
-10-90% pin edge is 0.38 ns at typical, 0.86 ns at ss and 0.31 ns at ff, set by the slope of the
-inverter output rather than by the driver.
+With the regular-threshold inverters (4/0.5 and 16/0.5) and the 2/0.15 drivers the same runs gave
+301.1, 249.7 and 244.7 mV at tt, ss and ff, and 180.9, 315.0, 283.3 and 275.2 mV at the crossings.
+The larger inverter gate takes more of the CML swing at ss, and the margin falls there by 27 mV.
 
-For comparison, the old buffer on the same extracted core gave 197.1 mV at ff_85C_1v98 and 130.0 mV
-at ff_85C_1v62 (copies of those two bench decks with the old subcircuit and replica), so the
-ff_85C_1v62 crossing was already missed before this change. The bench itself gave 220.1 mV with no
-edges at ss before this change.
+In scratch copies of the `iq_phase` deck without mismatch (each corner at its code, 29, 61 and 7,
+outputs from 350 to 450 ns) every pin swings from rail to rail within 10 mV, and the pin duty cycle
+is 49.5 to 50.5% at tt, 52.4 to 52.9% at ss and 47.2 to 48.6% at ff. The regular-threshold
+inverters gave 51.0 to 51.2%, 43.5 to 44.6% and 49.7 to 49.9%.
 
-The `system` bench at ss_n40C_1v62 (extracted core, logic co-simulated, one `signoff sim` run) now
-locks. It picks code 62 (200.62 MHz free running), LOCK is high at the end of the run, and IP runs at
-200 MHz, 0.013 ppm from half the reference, over its last 1000 ns. That run reports the
-`system_frequency` row as not measured, because it takes so small a figure for one in other units.
+Before the self-biased inverters, the threshold-crossing buffer on the same extracted core gave
+197.1 mV at ff_85C_1v98 and 130.0 mV at ff_85C_1v62 (copies of those two bench decks with the old
+subcircuit and replica), and 220.1 mV with no pin edges at ss.
 
-A low bias current was checked in copies of the `buffer` deck at ss_n40C_1v62 (extracted core). A
-7% longer beta-multiplier resistor lowers every bias current by about 9%, three times the sigma of
-the present bias. A 26% longer one lowers it by about 29%, but then the core stops (see Failures),
-so the low case is run on the buffer alone, with its tail device narrowed from 42 um to 30.66 um and
-the core and the rest of the bias at nominal. The tail current is the mean from 80 to 400 ns of the
-`xbufi` tail, and the core swing is the range of `oip` from 300 to 400 ns. The nominal row comes
-from the same copy of the deck with nothing changed.
+A low bias current was checked with the regular-threshold inverters in copies of the `buffer` deck
+at ss_n40C_1v62 (extracted core). A 7% longer beta-multiplier resistor lowers every bias current by
+about 9%, three times the sigma of the present bias. A 26% longer one lowers it by about 29%, but
+then the core stops (see Failures), so the low case is run on the buffer alone, with its tail device
+narrowed from 42 um to 30.66 um and the core and the rest of the bias at nominal. The tail current
+is the mean from 80 to 400 ns of the `xbufi` tail, and the core swing is the range of `oip` from 300
+to 400 ns. The nominal row comes from the same copy of the deck with nothing changed.
 
 | case | CML tail (uA) | core oip (V) | margin (mV) | edges_min | pins (V) |
 |---|---|---|---|---|---|
@@ -896,33 +899,47 @@ same change in a copy of the tt bench deck gives a tail of 145.4 uA, a core swin
 1.682 V, 177.1 mV of margin and 20 edges, with every pin from -0.001 to 1.805 V. The nominal tail at
 tt was not measured in this tree.
 
-The `supply` bench (tt_25C_1v80, extracted core) gives the figures below. `inverter_ma` is the mean
-NMOS drain current of the four self-biased inverters, which equals the mean PMOS current and
-includes the charge moved into the driver gates and the feedback current, `inverter_source_ma` is the
-mean PMOS current as a check, and `crowbar_ma` is the mean of the smaller of the two at each instant.
-The budget line of 0.1 mA is held against `inverter_ma`.
+With the present inverters the narrowed-tail case was run again in a scratch copy of the `iq_phase`
+deck at ss_n40C_1v62 without mismatch (15 tail units, 30 um, code 61). The inputs swing 167.7 mV
+beyond the replica's trip point on the smaller side, against 211.8 mV at the nominal tail in the
+same deck, every pin swings from rail to rail, and the outputs lock. The bias-resistor cases were not
+run again.
 
-| idd_ma | inverter_ma | inverter_source_ma | crowbar_ma |
-|---|---|---|---|
-| 2.907 | 0.0789 | 0.0788 | 0.0035 |
+The `supply` bench (tt_25C_1v80, extracted core, one `signoff sim` run) gives the figures below.
+`inverter_ma` is the mean NMOS drain current of the four self-biased inverters, which equals the mean
+PMOS current and includes the charge moved into the driver gates and the feedback current,
+`inverter_source_ma` is the mean PMOS current as a check, and `crowbar_ma` is the mean of the smaller
+of the two at each instant.
 
-The figure before this change was 2.909 mA, which was not rerun here. An intermediate version with
-3/0.5 and 12/0.5 inverters, the feedback gate at the input end and 7.6 kOhm loads gave 2.874 mA and
-0.0475 mA in the same bench, so the wider inverters and the gate junctions on the inverter output
-cost about 30 uA. The `supply` bench was not run at ss or ff.
+| inverters | idd_ma | inverter_ma | inverter_source_ma | crowbar_ma |
+|---|---|---|---|---|
+| present (low-threshold PMOS) | 2.954 | 0.1110 | 0.1110 | 0.0189 |
+| regular-threshold, 4/0.5 and 16/0.5 | 2.907 | 0.0789 | 0.0788 | 0.0035 |
 
-The pair's wider gate adds overlap capacitance to the core load. The `trim` bench at tt_25C_1v80
-(extracted core) gives 209.03 MHz at code 32, 28.25% down, 27.92% up and a largest step of 0.904%,
-against 27.92% and 27.4% in the CI run of commit 3628287, so the core moves little. The trim and lock
-benches were not run at ss or ff.
+The four inverters now draw 11 uA more than their 0.1 mA budget line, and the supply current stays
+46 uA under the specification's 3 mA. In a scratch copy of the deck that reads each device of the
+`xbufi` p side, each self-biased inverter draws 27.8 uA and each driver 22.6 uA in its NMOS and
+24.7 uA in its PMOS, against 19.6, 19.9 and 19.7 uA with the regular-threshold devices. The driver
+current is mostly the 50 fF pin load, about 18 uA at 200 MHz. The `supply` bench was not run at ss
+or ff.
 
-The `powerdown` bench at ff_85C_1v98 (extracted core) gives 0.037 uA, with a drift of 0.00007 uA
-between its second and third us. The parking devices did not change, so the pins should still sit at
-VDDA and osc_clk at VSSA in power-down, but the levels were not simulated again.
+The CML stage did not change, so the core sees the same load and the free-running frequencies do not
+move. The trim and lock benches were not run for this change outside the CI run.
 
-The `iq_phase` bench with 6 mismatch samples at tt_25C_1v80 (`--samples 6`, schematic buffers,
-extracted core) gives a sigma of 0.32 degree, with samples from -0.51 to 0.28 degree, against the
-specification's 1 degree. The 30-sample run of the row was not repeated.
+The `powerdown` bench (one `signoff sim` run at each corner named) gives 0.058 uA at ff_85C_1v98,
+with a drift of 0.0003 uA between its second and third us, and 0.0015 uA at ss_n40C_1v62. The
+regular-threshold inverters gave 0.031 uA at ff in CI. With EN low the inverter inputs sit at VDDA,
+so the low-threshold PMOS of each inverter is off with its source and gate at VDDA. The pin levels
+in power-down were not simulated again.
+
+The `iq_phase` row with the present buffer, `signoff sim signoff/gamil.toml iq_phase --corner C
+--samples 30` at each corner (extracted core, every sample locked), gives:
+
+| corner | code | sigma (deg) | mean (deg) | samples from, to (deg) |
+|---|---|---|---|---|
+| tt_25C_1v80 | 29 | 0.300 | -0.127 | -0.81, 0.35 |
+| ss_n40C_1v62 | 61 | 0.634 | -0.227 | -1.58, 1.14 |
+| ff_85C_1v98 | 7 | 0.283 | -0.177 | -0.81, 0.31 |
 
 ### Failures
 
@@ -960,10 +977,14 @@ specification's 1 degree. The 30-sample run of the row was not repeated.
   sit at VDDA until EN, are pulled below the trip point when the CML tail turns on, and come back to
   it before the core starts (about 55 ns after EN in that tree). The delay from a core zero crossing
   to the next IP edge settled to within 10 ps of its final value by the tenth cycle with the 3/0.7
-  and 12/0.7 inverters. With the present inverters and 77 kOhm the `buffer` bench runs above show
-  the inputs back at the trip point about 30 ns after EN at tt and 40 ns at ss, before the core
-  starts. At tt one IP edge (44 ns) comes before the core starts, while the input crosses the trip
-  point on its way back. The edge delay after settling was not measured again.
+  and 12/0.7 inverters. With the regular-threshold 4/0.5 and 16/0.5 inverters and 77 kOhm the
+  `buffer` bench showed the inputs back at the trip point about 30 ns after EN at tt and 40 ns at ss,
+  before the core starts, and at tt one IP edge (44 ns) came before the core started, while the input
+  crossed the trip point on its way back. With the present inverters a scratch copy of the `iq_phase`
+  deck at ss without mismatch shows the same: the inputs settle by about 40 ns after EN, and one full
+  IP pulse (28 to 37 ns after EN) comes before the core starts near 50 ns, where the regular-threshold
+  inverters gave a partial dip to 1.05 V. No pin is held until release. The edge delay after settling
+  was not measured again.
 - **No pin edges at ss in the buffer bench.** In the CI run of commit 3628287 (extracted core) the
   `buffer` bench at ss_n40C_1v62 printed a margin of 220 mV but no pin crossed mid-supply after
   300 ns, and the `system` bench at ss saw no IP edges in its last 1000 ns. The cause is in the
@@ -986,6 +1007,35 @@ specification's 1 degree. The 30-sample run of the row was not repeated.
   of a rail, and its resistance then varies with the input swing. In the scratch deck at
   ff_85C_1v62 the input mean sat 14 mV above the output mean, against 30 mV below with the gate at
   the output end, and the low-side margin fell by about 30 mV. The gate stays at the output end.
+- **I/Q error at ss from the inverters.** With the `iq_phase` row run at every corner (30 samples
+  at each corner's code, extracted core), the regular-threshold inverters (4/0.5 and 16/0.5) and the
+  2/0.15 drivers gave 3.02 degrees sigma at ss_n40C_1v62, with samples from -5.97 to +5.94 degrees,
+  against 0.31 at ff_85C_1v98 and 0.39 at tt in the CI run of bcb3ade. At ss both inverter devices sit
+  in weak inversion at the trip point (0.3 uA in a DC replica), so sb_out swings only part of the
+  rail (0.24 to 1.32 V without mismatch, 0.43 to 0.98 V in the worst sample) on slow edges. Each pin
+  then rises while its driver PMOS, with little overdrive, turns on as sb_out crawls through the
+  driver's Miller plateau. Moving one device's gate by 10 mV in a scratch copy without mismatch moves
+  the IP edge by about 8 ps per mV for either inverter device and 2 ps per mV for the driver PMOS.
+  Read differentially at the AC-coupled inverter inputs, ten of the samples gave about
+  0.7 degree sigma, so most of the error was added after the inputs. The attempts, each in scratch
+  copies of the bench at ss with the 30 seeds of the row unless named:
+  - A low-threshold PMOS (2/1) in the inverters alone gave 1.10 degrees. The PMOS could not lift
+    sb_out above 1.37 V against the feedback current, and the driver PMOS still set the error.
+  - Cross-coupled inverters of half the inverter size between the two inverter outputs latched, and
+    the pins ran at 28 to 67 MHz (runs without mismatch). Cross-coupled inverters between the pins
+    gave 1.23 degrees at a quarter of the driver size. At the driver size and one and a half times it
+    they drew 0.12 to 0.19 mA more at tt (code 29) without lowering the inverters' sensitivity.
+  - A regular NMOS 8/1 with a low-threshold PMOS 6/3 in the inverters and a low-threshold driver
+    (2/0.15, 8/0.35) gave 0.51 degree, but 3.005 mA of supply current at tt (code 32) and a pin duty
+    cycle of 62 to 65%, because the inverter trips about 180 mV below mid-supply and the driver near
+    mid-supply.
+  - Low-threshold inverters (2.25/1.5 and 6/1) with a low-threshold 5.6/0.5 driver PMOS gave 0.73
+    degree and 2.955 mA.
+
+  The inverters and drivers now keep a regular NMOS (3/1 and 2/0.15) with a low-threshold PMOS
+  (8/1.5 and 5.6/0.5). Both trip near mid-supply at every corner (the inverter replica at 0.871,
+  0.763 and 0.987 V at tt, ss and ff), and the sizes come from the buffer sensitivities at ss in the
+  I/Q budget. The row now gives 0.300, 0.634 and 0.283 degrees at tt, ss and ff (Results).
 - **Low-bias core at ss.** With the beta multiplier's resistor 26% longer (a bias current 27% low)
   the extracted core at code 32 does not keep oscillating at ss_n40C_1v62. In the copy with the old
   buffer `run` rises at about 125 ns and the core outputs settle to a DC level by 200 ns, and with
@@ -995,8 +1045,9 @@ specification's 1 degree. The 30-sample run of the row was not repeated.
 
 ## I/Q budget
 
-The `iq_phase` row takes the sigma of the signed I/Q error over 30 mismatch samples at typical, with
-every sample at code 27. We split it into device groups with scratch copies of the `iq_phase` deck
+The `iq_phase` row takes the sigma of the signed I/Q error over 30 mismatch samples at each sign-off
+corner, with every sample of a corner at that corner's code nearest 200 MHz. The table below was
+taken when the row ran at typical alone, with every sample at code 27. We split it into device groups with scratch copies of the `iq_phase` deck
 (schematic, tt_25C_1v80, code 27, no mismatch, same run length and window). In each copy one device
 of a group is moved by a known multiple of its one-sigma mismatch: a DC source in series with its gate
 for a MOSFET, a longer L for a resistor and a wider W for a MIM capacitor. The change of the bench's
@@ -1106,13 +1157,43 @@ contribution table above still uses the earlier inverter and DAC unit sizes.
 signed sigma of 0.375 degree, a mean of -0.10 degree and errors from -1.02 to +0.90 degree, with all
 100 samples locked within 0.01 MHz of 200 MHz.
 
+### Buffer at ss_n40C_1v62
+
+The buffer's single-ended devices set the error at ss, so their sensitivities were taken again there
+for the present buffer, in scratch copies of the `iq_phase` deck (extracted core, code 61, no
+mismatch) with the device moved in the `xbufi` p side only: 10 mV on the gate of a MOSFET, 1% on the
+length of a resistor. The one-sigma values are the kit's constants over sqrt(WL), 5.456 mV um for
+nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt, and leave out the nfet_01v8 geometry factor, so the
+regular NMOS rows read low. The last column is the error for a one-sigma shift of that one device.
+
+| device | size (um) | error per unit (deg) | one sigma | error per sigma (deg) |
+|---|---|---|---|---|
+| inverter NMOS | 3/1 | +0.0483 per mV | 1.94 mV | +0.094 |
+| inverter PMOS | lvt 8/1.5 | -0.0152 per mV | 3.14 mV | -0.048 |
+| driver NMOS | 2/0.15 | -0.0013 per mV | 6.13 mV | -0.008 |
+| driver PMOS | lvt 5.6/0.5 | -0.0372 per mV | 6.51 mV | -0.242 |
+| feedback gate NMOS | 2/0.5 | -0.0139 per mV | 3.36 mV | -0.047 |
+| feedback gate PMOS | 4/0.5 | +0.0035 per mV | 4.14 mV | +0.014 |
+| feedback resistor | 0.69/161 | -0.111 per % | 0.20% | -0.022 |
+| CML pair | 28/0.25 | -0.0092 per mV | 1.27 mV | -0.012 |
+| CML load | 1.41/28 | -0.006 per % | 0.33% | -0.002 |
+| input bias resistor | 0.69/30 | -0.036 per % | 0.46% | -0.016 |
+
+Each device appears once in each of the four output chains, so the buffers' share is twice the sum
+in quadrature, 0.54 degree, against 0.634 degree from the row's 30 samples at ss. The driver PMOS
+leads. At 4/0.35 it loads sb_out less (0.0326 degree per mV), but its sigma of 9.20 mV gives
+0.300 degree for one device, and the 5.6/0.5 device costs 7.7 uA more at typical (2.954 against
+2.947 mA at code 32, in scratch decks that average the supply current as the `supply` bench does).
+The regular-threshold inverters of 4/0.5 and 16/0.5 gave +0.294, -0.305 and -0.071 degree per mV
+for the inverter NMOS, inverter PMOS and driver PMOS in the same deck.
+
 ### Not covered
 
 The table leaves out devices that carry no signal current while the core runs (the hold kicks, the
 enable inverters), devices common to I and Q (the vbn and LSB mirrors, the injection tail, the
 reference slicer), the DAC switches and the core steering switches, the REF coupling plates and the
-injection gate resistors, and the clock tap. The DAC LSB count is for code 27, and the sensitivities
-were taken at typical only.
+injection gate resistors, and the clock tap. The DAC LSB count is for code 27, and the core's
+sensitivities were taken at typical only.
 
 ## Integration
 
