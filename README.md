@@ -81,7 +81,7 @@ keeps the review of the plan.
 |---|---|---|---|
 | VDDA, VSSA | supply | 1.62 to 1.98 V | analog blocks and output buffers |
 | VDDD, VSSD | supply | equal to VDDA | self-test logic |
-| EN | in | CMOS | high runs the LO, low powers down every analog block |
+| EN | in | CMOS | high runs the LO, low powers down every analog block (low for at least 5 ns) |
 | TEST | in | CMOS | high gates injection off for the frequency count |
 | TRIM[5:0] | in | CMOS | frequency trim, binary, 32 is untrimmed |
 | REF | in | analog | 400 MHz reference, -30 dBm from 50 ohm, AC-coupled inside, unterminated |

@@ -13,7 +13,7 @@ ff_85C_1v98 with R and C low).
 |---|---|---|---|
 | VDDA, VSSA | supply | 1.62 to 1.98 V | analog blocks and output buffers |
 | VDDD, VSSD | supply | equal to VDDA | self-test logic |
-| EN | in | CMOS | high runs the LO, low powers every analog block down |
+| EN | in | CMOS | high runs the LO, low powers every analog block down (low for at least 5 ns) |
 | TEST | in | CMOS | high gates the injection off for the frequency count |
 | TRIM[5:0] | in | CMOS | frequency trim, binary, 32 is untrimmed |
 | REF | in | analog | 400 MHz reference, -30 dBm from 50 ohm, AC-coupled inside, unterminated |
@@ -53,14 +53,17 @@ ff_85C_1v98 with R and C low).
   rises again only after a fresh window. The logic is reset by RST_N, by EN low and by bias-good
   low, so it also starts cleanly when the supply comes up with EN and RST_N high.
 - EN low turns every bias off, parks the self-biased inverter inputs at VDDA with their feedback open,
-  and leaves IP, IN, QP and QN high.
+  and leaves IP, IN, QP and QN high. EN must stay low for at least 5 ns. After a shorter low pulse the
+  bias can restart slowly, and lock can take longer than 200 ns.
 
 ## Use
 
 1. Power up with EN low. Release RST_N.
 2. Choose the TRIM code whose free-running frequency is nearest 200 MHz. With TEST and EN high, read
    COUNT after DONE for two or three codes around the expected one (code 29 at typical) and keep the
-   code whose count lies nearest 512.
+   code whose count lies nearest 512. The nearest code moves with temperature and supply. Choose it at
+   the temperature and supply of use, and choose it again when they move. A code chosen at 25 C and
+   1.8 V fails to lock at 85 C.
 3. Set TEST low and EN high. The outputs lock within 200 ns of EN, and LOCK rises after the next full
    window.
 
@@ -85,7 +88,7 @@ the sign-off configuration.
 | lock range at -40 dBm, smaller side (stretch) | at least 1% | 1.25% | 1.25% | 0.75% (missed) | `weak_lock` | extracted core |
 | REF drive across the injection gates, share of the source EMF | at least 75% | 85.6% | 86.7% | 83.2% | `inject` | extracted core |
 | lock time, EN to within 5 degrees, worst over the sweep | at most 200 ns | 107.0 ns | 159.5 ns | 119.4 ns | `lock_time` | extracted core |
-| bias settled after EN, an EN pulse or a supply ramp | at most 50 ns | 33.7 ns | 42.4 ns | 27.7 ns | `startup` | extracted core |
+| bias settled after EN, a 5 ns EN-low pulse or a supply ramp | at most 50 ns | 33.7 ns | 42.4 ns | 27.7 ns | `startup` | extracted core |
 | bias settled, 30 mismatch samples, worst | at most 50 ns | | 48.9 ns | 29.9 ns | `startup_mismatch` | extracted core |
 | EN to release of the core | | 35.1 ns | 48.6 ns | 27.1 ns | `startup` | extracted core |
 | frequency error, locked, with the self-test logic | at most 50 ppm | 0.073 ppm | 0.0015 ppm | 0.015 ppm | `system` | extracted core, co-simulated RTL |
