@@ -17,6 +17,10 @@ INSTANTS = 16
 START_PHASES = [0.0, 90.0, 180.0, 270.0]
 START_STOP = EN_TIME + 160e-9
 START_FIT = 120e-9
+# The buffers' pin delay falls by about 0.4 ns over the first two output periods after release, while
+# their inputs recover from the core's first swing. That is not the oscillator's phase, so the start
+# fit begins at the third rising edge.
+SETTLING_EDGES = 2
 START_FIT_RMS = 2.0 / 360.0
 FAST_SETTLE_GRID = [step * 0.5e-9 for step in range(4, 61)]
 SLOW_SETTLE_GRID = [step * 2e-9 for step in range(5, 61)]
@@ -70,15 +74,15 @@ def solve(matrix, vector):
     return [rows[index][size] / rows[index][index] for index in range(size)]
 
 
-def fit_start(free, run, edges):
+def fit_start(free, run, edges, first=1):
     """Start phase and the two decaying parts of the frequency error, from free-running edges after release.
 
     The phase in cycles is phase0 + f (t' + e1 tau1 (1 - exp(-t'/tau1)) + e2 tau2 (1 - exp(-t'/tau2))),
-    with t' the time since release, and the n-th rising edge after release lies at phase n. For each
-    pair of decay times on a grid, phase0, e1 and e2 follow from linear least squares; the pair with the
-    smallest residual is kept.
+    with t' the time since release, and the n-th rising edge after release lies at phase n. edges start
+    at the first-th edge. For each pair of decay times on a grid, phase0, e1 and e2 follow from linear
+    least squares; the pair with the smallest residual is kept.
     """
-    points = [(edge - run, index + 1.0) for index, edge in enumerate(edges) if edge - run <= START_FIT]
+    points = [(edge - run, first + index) for index, edge in enumerate(edges) if edge - run <= START_FIT]
     if len(points) < 10:
         raise measure.MeasureError(f"only {len(points)} edges to fit the start")
     best = None
@@ -133,7 +137,7 @@ def start_parameters(code, free, pool):
         bias_delays.append(bias_good - EN_TIME)
         crossings_after.append(crossing - bias_good)
         release_delays.append(run - crossing)
-        fit = fit_start(free, run, edges)
+        fit = fit_start(free, run, edges[SETTLING_EDGES:], SETTLING_EDGES + 1)
         fit["age"] = run - bias_good
         fits.append(fit)
         print(f"start phase {phase:5.1f} deg: bias-good {(bias_good - EN_TIME) * 1e9:.3f} ns, release "

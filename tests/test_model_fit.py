@@ -35,6 +35,15 @@ def test_start_fit_recovers_known_start():
     assert fit["slow_settle"] == pytest.approx(30e-9, rel=0.05)
 
 
+def test_start_fit_from_a_later_edge():
+    run, edges = start_edges(-0.2, 0.25, 8e-9, 0.025, 30e-9)
+    fit = model.fit_start(FREE, run, edges[2:], 3)
+    assert fit["phase"] == pytest.approx(-0.2, abs=0.002)
+    assert fit["fast_error"] == pytest.approx(0.25, rel=0.02)
+    shifted = model.fit_start(FREE, run, edges[2:], 2)
+    assert shifted["phase"] == pytest.approx(-1.2, abs=0.002)
+
+
 def test_start_fit_tells_fast_from_slow_sign():
     run, edges = start_edges(-0.1, -0.2, 6e-9, 0.02, 40e-9)
     fit = model.fit_start(FREE, run, edges)

@@ -1045,8 +1045,9 @@ The `iq_phase` row with the present buffer, `signoff sim signoff/gamil.toml iq_p
 
 ## I/Q budget
 
-The `iq_phase` row takes the sigma of the signed I/Q error over 30 mismatch samples at each sign-off
-corner, with every sample of a corner at that corner's code nearest 200 MHz. The table below was
+The `iq_phase` row takes the sigma of the signed I/Q error over 30 mismatch samples, and the
+project's `iq_phase_every_corner` row runs those samples at each sign-off corner, every sample of a
+corner at that corner's code nearest 200 MHz. The table below was
 taken when the row ran at typical alone, with every sample at code 27. We split it into device groups with scratch copies of the `iq_phase` deck
 (schematic, tt_25C_1v80, code 27, no mismatch, same run length and window). In each copy one device
 of a group is moved by a known multiple of its one-sigma mismatch: a DC source in series with its gate
@@ -1335,7 +1336,7 @@ at 16 enable instants for each offset sign. Both times come from the same edge-p
 | lock_up, lock_down | lock edges at 20 mV, four bisections (0.06%) |
 | lock_phase, lock_harmonic | stable 2f phase locked at -3, -1, +1 and +3% |
 | bias_delay, sync_latency, release_delay | test-mode starts at four reference phases, bias-good and release |
-| start_phase, fast and slow error | the same starts, fitted edge by edge over 120 ns after release |
+| start_phase, fast and slow error | the same starts, fitted edge by edge from the third rising edge to 120 ns after release |
 | timer_delay | a start with no reference |
 
 - **Plain Adler with one start exponential missed by 30%.** The first bench (`signoff sim` of the
@@ -1353,6 +1354,22 @@ at 16 enable instants for each offset sign. Both times come from the same edge-p
   the shortest wait from bias-good to release. There the transistors approach the stable phase more
   slowly than the model, so the age dependence fitted from the test-mode starts (3.9 to 5.8 ns) is
   too weak for them.
+- **Start fit taken over by the buffers' settling.** With the low-threshold buffers a clean-clone
+  `.ci/run` of the change, before the I/Q row ran at every corner (extracted core), gave 36.99%, at
+  2% below with the reference at 90 to 135 degrees at EN, where the transistors take 68.5 ns and the
+  model 94 ns. The buffers' pin delay is 1.10 ns settled against 0.74 ns before, and after release
+  it falls from 1.51 ns at the first edge to 1.20 ns at the second and 1.10 ns at the third (0.33 ns
+  of excess at the first edge before), while the inverter inputs recover from the core's first
+  swing. The start fit read that excess as oscillator phase and frequency error. The transistors'
+  lock times at the pins trail those at the core outputs by the settled delay alone (1.07 to 1.09 ns
+  at 0, 22.5 and 90 degrees), so the oscillator itself is not slower. The worst error also moves
+  steeply with the start phase: with the other parameters of that run, start_phase -0.35, -0.33 and -0.313
+  cycles give 11.2%, 36.8% and 37.0%. Five fits were tried on the run's own transistor lock times
+  (scratch copies, Icarus only). The core outputs instead of the pins, carried to the pins by the
+  settled delay, gave 35.0%, and the pins from the second, third, fourth and fifth edge on gave
+  22.0%, 11.2%, 14.9% and 19.9%. The fit now starts at the third edge, the first one after the
+  buffers settle, and leaves 0.05 to 0.07 degree rms against 0.24 to 0.27 before. `signoff sim` of
+  the `model` bench at tt_25C_1v80 (extracted core) then gives 11.18%.
 - **Lock range at other amplitudes.** The model scales both edges with the amplitude. The
   `weak_lock` bench reads 1.25% at -40 dBm at typical against 1.44% from that scaling, and 0.75 to
   1.0% at ff_85C_1v98 against 1.19% (CI run of 1698028, extracted core), so the model is optimistic
