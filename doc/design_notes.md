@@ -1467,6 +1467,12 @@ and the mismatch samples ended the check. The run folders' times give the start 
 these benches the specification costs roughly 450 to 500 CPU minutes, an estimate from the wall time
 and the machine's load (a load average of 8 to 17 in the samples taken during the check), not a measurement.
 
+The I/Q row at every corner adds 60 mismatch samples of about one CPU minute each. A clean-clone
+`.ci/run` of the buffer change, before that row was added, ran `lock_time` at all three corners,
+`system` at typical and `lock_range` at ss_n40C_1v62 past their 40 minutes, while other simulations
+shared the machine for its first half hour. `lock_time` at typical had finished its sweeps after
+38 minutes and was refining. The searches and co-simulations now get 80 minutes.
+
 The row stays open. Reaching 30 minutes means fewer or shorter runs than the specification's rows
 call for (64 enable instants for each offset sign at three corners, one 5.9 us co-simulation for each
 corner and case, 30 samples for three rows).
