@@ -41,7 +41,7 @@ xcs_n cml_n sb_in_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 390 fF, about three t
 * parks the input at VDDA. The CML drains fall when the tail turns on, which pushes the input from
 * VDDA towards the trip point rather than away from it. The gate is wide because the PMOS carries the
 * feedback current while the output is high and the NMOS while it is low.
-xsb_pn sb_out_p sb_in_p VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3 um2, its offset moves the pin edge most
+xsb_pn sb_out_p sb_in_p VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3 um2, a regular device for its matching
 xsb_pp sb_out_p sb_in_p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 12 um2 against the low-threshold mismatch
 xrf_p sb_in_p fb_p VSSA sky130_fd_pr__res_high_po w=0.69 l=161 ; 77 kOhm, light load on sb_out
 xfbn_p fb_p EN sb_out_p VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, see above
